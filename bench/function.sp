@@ -11,13 +11,13 @@
 * ------------------------------------------------------------------------------
 * Sequencer
 * ------------------------------------------------------------------------------
-* Node lists run from the most significant bit of each vector. rst, oos1 and
-* oos2 arrive inverted, so the operating point sees them high. Only the low four
-* bits of the hit count are read.
+* Node lists run from the most significant bit of each vector. rst, eq, oos1
+* and oos2 arrive inverted, so the operating point sees them high. Only the low
+* four bits of the hit count are read.
 
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/garpix_seq_cosim.vvp"]
 aseq [hit_d test_d]
-+    [~rst_d ~oos1_d ~oos2_d strobe_d thr_d inj_d count15 count14 count13 count12
++    [~rst_d ~eq_d ~oos1_d ~oos2_d strobe_d thr_d inj_d count15 count14 count13 count12
 +     count11 count10 count9 count8 count7 count6 count5 count4 count3_d count2_d
 +     count1_d count0_d] sequencer
 
@@ -26,9 +26,10 @@ atest test_d test_off
 
 * phase drivers
 .model phase_driver dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
-aphase [rst_d oos1_d oos2_d strobe_d thr_d inj_d] [rst_s oos1_s oos2_s strobe_s thr_s inj_s] phase_driver
+aphase [rst_d eq_d oos1_d oos2_d strobe_d thr_d inj_d] [rst_s eq_s oos1_s oos2_s strobe_s thr_s inj_s] phase_driver
 
 rrst     rst_s    rst    1k
+req      eq_s     eq     1k
 roos1    oos1_s   oos1   1k
 roos2    oos2_s   oos2   1k
 rstrobe  strobe_s strobe 1k

@@ -25,6 +25,7 @@ set cin_ff = $&cin_ff
 alterparam ranchor = 1e9
 reset
 alter @vrst_s[pulse]    = [ 0 0 0 2n 2n 1u 10u ]
+alter @veq_s[pulse]     = [ 0 0 0 2n 2n 1u 10u ]
 alter @voos1_s[pulse]   = [ 0 0 0 2n 2n 1u 10u ]
 alter @voos2_s[pulse]   = [ 0 0 0 2n 2n 1u 10u ]
 alter @vstrobe_s[pulse] = [ 0 0 0 2n 2n 1u 10u ]

@@ -1,7 +1,7 @@
 * ==============================================================================
 * pixel_fixture.spice : pixel with its sensor and bench references
 * ==============================================================================
-* Shared by the benches. The deck drives the phase nodes rst, oos1, oos2,
+* Shared by the benches. The deck drives the phase nodes rst, eq, oos1, oos2,
 * strobe, thr and inj. vstep, qsig, tsig and qtest are set by alterparam
 * from its control block. qtest is the test charge asked of the vtest step,
 * converted with the design Ct.
@@ -50,4 +50,4 @@ cdet     in 0 50f
 isensor  0 in pulse(0 {qsig/2u} {tsig} 10n 10n {2u - 10n} 1)
 
 * pixel
-xdut     in ibias vreset vcm vcml vthr vtest rst oos1 oos2 strobe hit vdd 0 garpix_pixel
+xdut     in ibias vreset vcm vcml vthr vtest rst eq oos1 oos2 strobe hit vdd 0 garpix_pixel

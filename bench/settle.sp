@@ -24,11 +24,13 @@ voos1_s   oos1_s   0 pwl(0 {vdd} 600n {vdd} 602n 0 {tc} 0 {tc + 2n} {vdd}
 +                        {tc + t1 + t2} {vdd} {tc + t1 + t2 + 2n} 0)
 voos2_s   oos2_s   0 pwl(0 {vdd} 1u {vdd} 1.002u 0 {tc} 0 {tc + 2n} {vdd}
 +                        {tc + t1 + t2 + t3} {vdd} {tc + t1 + t2 + t3 + 2n} 0)
+veq_s     eq_s     0 pwl(0 {vdd} 100n {vdd} 102n 0 {tc} 0 {tc + 2n} {vdd} {tc + 100n} {vdd} {tc + 102n} 0)
 vthr_s    thr_s    0 pwl(0 0 1.1u 0 1.102u {vdd} {tc} {vdd} {tc + 2n} 0)
 vinj_s    inj_s    0 0
 vstrobe_s strobe_s 0 pulse(0 {vdd} {tstrobe} 2n 2n {strobe_width - 4n} {strobe_period})
 
 rrst      rst_s    rst    1k
+req       eq_s     eq     1k
 roos1     oos1_s   oos1   1k
 roos2     oos2_s   oos2   1k
 rthr      thr_s    thr    1k

@@ -1,21 +1,24 @@
 * ==============================================================================
 * garpix_bias.spice : tail and bleeder bias from the ibias reference
 * ==============================================================================
-* The mirror into the PMOS diode is cascoded by a stacked diode, because its
-* drain would otherwise sit 0.5 V above the reference diode and the bleeders
-* would carry 20 % too much, which starves the diode loads.
+* The bleeder reference is taken from a replica of one tail unit whose drain is
+* held at the stage-1 tail level by one finger of the input pair, gated at
+* vreset. The bleeders then carry 3/4 of what the tails really carry, whatever
+* the tail VDS does over process, supply and temperature. The ibias line is
+* the tail gate line itself.
 
-.subckt garpix_bias ibias vbn vbp vdd vss
+.subckt garpix_bias ibias vreset vbp vdd vss
 
-* reference diode and cascode bias
-Xref  vbn   vbn   vss vss sg13_lv_nmos w=4u   l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit of the stage tails
-Xstk  ibias ibias vbn vss sg13_lv_nmos w=4u   l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same as Xcas, so the mirror drain sits at vbn
+* reference diode
+Xref    ibias  ibias  vss    vss  sg13_lv_nmos w=8u   l=4u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ unit of the stage tails
 
-* mirrored branch
-Xmir  mid   vbn   vss vss sg13_lv_nmos w=4u   l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit of the stage tails
-Xcas  vbp   ibias mid vss sg13_lv_nmos w=4u   l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same as Xstk
+* replica tail
+Xrtail  rtail  ibias  vss    vss  sg13_lv_nmos w=8u   l=4u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ unit of the stage tails
+Xrin    vbp    vreset rtail  vss  sg13_lv_nmos w=0.6u l=0.8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ one stage-1 pair finger at its own current, so rtail sits at the tail level
 
 * bleeder reference
-Xpdio vbp   vbp   vdd vdd sg13_lv_pmos w=0.6u l=8u ng=4 as=0.14p ad=0.14p ps=2.57u pd=2.57u  $ four quarter units of the stage bleeders
+Xpdio   vbp    vbp    vdd    vdd  sg13_lv_pmos w=0.6u l=8u   ng=4 as=0.14p ad=0.14p ps=2.57u pd=2.57u    $ four quarter units of the stage bleeders
+
+Xw_rtail rtail vss    cparasitic c=0.5f
 
 .ends garpix_bias

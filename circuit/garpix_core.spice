@@ -4,7 +4,7 @@
 * The cap_cmim top plate (PLUS) faces the floating storage nodes, so the bottom
 * plate parasitic loads the driven stage outputs instead of the divisions.
 
-.subckt garpix_core in vthr vcm vcml oos1a oos1b oos2a oos2b clk hit vbn vbp vdd vss
+.subckt garpix_core in vthr vcm vcml eqa oos1a oos1b oos2a oos2b clk hit vbn vbp vdd vss
 
 * ------------------------------------------------------------------------------
 * Stage 1
@@ -17,6 +17,13 @@ Xstage1 in   vthr o1p  o1n  vbn vbp vdd vss preamp_stage ntail=8 nbleed=12
 * common mode. The two halves are anti-parallel to keep the outputs symmetric.
 Xcl1a   o1p  o1n  cap_cmim w=2.53u l=2.53u   $ with Xcl1b, integration pole near 4.2 MHz, Cc1 is then in series with stage 2
 Xcl1b   o1n  o1p  cap_cmim w=2.53u l=2.53u   $ matches Xcl1a
+
+* equalizer
+* A saturated output near vdd is pulled back only by a quarter of the branch
+* current. The eq tick pulls both outputs to ground instead, from where the
+* diode loads bring them up to the balanced level on their own strong current.
+Xeq1p   o1p  eqa  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ 0.25 pF to ground in a few ns
+Xeq1n   o1n  eqa  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ matches Xeq1p
 
 * ------------------------------------------------------------------------------
 * Stage-1 offset storage
@@ -38,6 +45,10 @@ Xstage2 i2p  i2n  o2p  o2n  vbn vbp vdd vss preamp_stage ntail=6 nbleed=9
 
 Xcl2p   o2p  vss  cap_cmim w=3.60u l=3.60u   $ 20 fF, keeps the latch charge sharing near 0.6 without slowing the reset much more
 Xcl2n   o2n  vss  cap_cmim w=3.60u l=3.60u   $ matches Xcl2p
+
+* equalizer
+Xeq2p   o2p  eqa  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ as Xeq1p
+Xeq2n   o2n  eqa  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ matches Xeq2p
 
 * ------------------------------------------------------------------------------
 * Stage-2 offset storage

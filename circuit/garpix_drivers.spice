@@ -2,7 +2,7 @@
 * garpix_drivers.spice : switch phase and strobe drivers
 * ==============================================================================
 
-.subckt garpix_drivers rst oos1 oos2 strobe rsta rstb oos1a oos1b oos2a oos2b clk vdd vss
+.subckt garpix_drivers rst eq oos1 oos2 strobe rsta rstb eqa oos1a oos1b oos2a oos2b clk vdd vss
 
 * ------------------------------------------------------------------------------
 * Phase pairs
@@ -22,6 +22,14 @@ Xrst_compp      rstb             rst_delayed      vdd    vdd  sg13_lv_pmos w=1u 
 Xrst_compn      rstb             rst_delayed      vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                    $ same as the true output stage
 Xw_rst_inverted    rst_inverted     vss    cparasitic c=0.5f
 Xw_rst_delayed     rst_delayed      vss    cparasitic c=0.5f
+
+* eq line
+* The equalizer pull-downs are NMOS alone, so only the true phase is made.
+Xeq_firstp      eq_inverted      eq               vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u                  $ twice the NMOS for a balanced edge
+Xeq_firstn      eq_inverted      eq               vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                  $ light load on the incoming line
+Xeq_truep       eqa              eq_inverted      vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ twice the NMOS for a balanced edge
+Xeq_truen       eqa              eq_inverted      vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                    $ four pull-down gates and wire
+Xw_eq_inverted     eq_inverted      vss    cparasitic c=0.5f
 
 * oos1 pair
 Xoos1_firstp    oos1_inverted    oos1             vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u                  $ twice the NMOS for a balanced edge

@@ -9,19 +9,19 @@
 .include latch.spice
 .include garpix_core.spice
 
-.subckt garpix_pixel in ibias vreset vcm vcml vthr vtest rst oos1 oos2 strobe hit vdd vss
+.subckt garpix_pixel in ibias vreset vcm vcml vthr vtest rst eq oos1 oos2 strobe hit vdd vss
 
 * bias
-xbias   ibias vbn vbp vdd vss garpix_bias
+xbias   ibias vreset vbp vdd vss garpix_bias
 
 * phase drivers
-xdrive  rst oos1 oos2 strobe rsta rstb oos1a oos1b oos2a oos2b clk vdd vss garpix_drivers
+xdrive  rst eq oos1 oos2 strobe rsta rstb eqa oos1a oos1b oos2a oos2b clk vdd vss garpix_drivers
 
 * input reset and test capacitor
 xinput  in vreset vtest rsta rstb vdd vss garpix_input
 
 * pre-amplifiers, offset storage and latch
-xcore   in vthr vcm vcml oos1a oos1b oos2a oos2b clk hit vbn vbp vdd vss garpix_core
+xcore   in vthr vcm vcml eqa oos1a oos1b oos2a oos2b clk hit ibias vbp vdd vss garpix_core
 
 * estimated wire loads
 * The input route is kept short and shielded, so it carries ground capacitance only.
@@ -29,7 +29,7 @@ xw_in    in     vss cparasitic c=1.0f
 xw_vthr  vthr   vss cparasitic c=0.5f
 xw_vtest vtest  vss cparasitic c=0.3f
 xw_hit   hit    vss cparasitic c=0.5f
-xw_vbn   vbn    vss cparasitic c=0.5f
+xw_ibias ibias  vss cparasitic c=0.5f
 xw_vbp   vbp    vss cparasitic c=0.5f
 
 .ends garpix_pixel

@@ -10,6 +10,7 @@ module garpix_seq #(
   input  logic                   test_mode,
   input  logic                   hit,
   output logic                   rst,
+  output logic                   eq,
   output logic                   oos1,
   output logic                   oos2,
   output logic                   strobe,
@@ -23,11 +24,12 @@ module garpix_seq #(
   // Phase table
   // ---------------------------------------------------------------------------
   // A phase changes on the rising edge that starts the tick given here. At tick
-  // 0 rst, oos1 and oos2 rise and strobe, thr and inj fall. Hit passes the
+  // 0 rst, eq, oos1 and oos2 rise and strobe, thr and inj fall. Hit passes the
   // synchroniser at ticks 99 and 0 and is counted at DECISION_TICK of the next
   // cycle.
 
   localparam int unsigned CYCLE_TICKS   = 100;
+  localparam int unsigned EQ_FALL       = 1;
   localparam int unsigned RST_FALL      = 3;
   localparam int unsigned OOS1_FALL     = 6;
   localparam int unsigned OOS2_FALL     = 10;
@@ -73,6 +75,7 @@ module garpix_seq #(
     if (!reset_n) begin
       test_cycle <= 1'b0;
       rst        <= 1'b1;
+      eq         <= 1'b1;
       oos1       <= 1'b1;
       oos2       <= 1'b1;
       thr        <= 1'b0;
@@ -82,6 +85,7 @@ module garpix_seq #(
       if (tick_next == '0)
         test_cycle <= test_mode;
       rst    <= tick_next < TICK_WIDTH'(RST_FALL);
+      eq     <= tick_next < TICK_WIDTH'(EQ_FALL);
       oos1   <= tick_next < TICK_WIDTH'(OOS1_FALL);
       oos2   <= tick_next < TICK_WIDTH'(OOS2_FALL);
       thr    <= tick_next >= TICK_WIDTH'(THR_RISE);

@@ -6,7 +6,7 @@
 
 module garpix_seq_cosim (
   input  logic [1:0]  digital_in,
-  output logic [21:0] digital_out
+  output logic [22:0] digital_out
 );
 
   // ---------------------------------------------------------------------------
@@ -14,12 +14,13 @@ module garpix_seq_cosim (
   // ---------------------------------------------------------------------------
   // d_cosim joins its node lists to these vectors bit by bit, the first node to
   // the most significant bit. It also holds every output at 0 for the operating
-  // point, so rst, oos1 and oos2 leave inverted and the deck inverts them back
+  // point, so rst, eq, oos1 and oos2 leave inverted and the deck inverts them back
   // with ~. The operating point is then the reset state, every switch closed.
 
   logic        hit;
   logic        test_mode;
   logic        rst;
+  logic        eq;
   logic        oos1;
   logic        oos2;
   logic        strobe;
@@ -28,7 +29,7 @@ module garpix_seq_cosim (
   logic [15:0] hit_count;
 
   assign {hit, test_mode} = digital_in;
-  assign digital_out      = {~rst, ~oos1, ~oos2, strobe, thr, inj, hit_count};
+  assign digital_out      = {~rst, ~eq, ~oos1, ~oos2, strobe, thr, inj, hit_count};
 
   // ---------------------------------------------------------------------------
   // Clock and power-on reset
@@ -68,6 +69,7 @@ module garpix_seq_cosim (
     .test_mode   (test_mode),
     .hit         (hit),
     .rst         (rst),
+    .eq          (eq),
     .oos1        (oos1),
     .oos2        (oos2),
     .strobe      (strobe),
