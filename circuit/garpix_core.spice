@@ -10,7 +10,7 @@
 * Stage 1
 * ------------------------------------------------------------------------------
 
-Xstage1 in   vthr o1p  o1n  vbn vbp vdd vss preamp_stage ntail=8 nbleed=12
+Xstage1 in   vthr o1p  o1n  vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=4 wload=1u
 
 * band limit
 * CL1 is differential, so it sets the integration pole without loading the
@@ -18,12 +18,15 @@ Xstage1 in   vthr o1p  o1n  vbn vbp vdd vss preamp_stage ntail=8 nbleed=12
 Xcl1a   o1p  o1n  cap_cmim w=2.53u l=2.53u   $ with Xcl1b, integration pole near 4.2 MHz, Cc1 is then in series with stage 2
 Xcl1b   o1n  o1p  cap_cmim w=2.53u l=2.53u   $ matches Xcl1a
 
-* equalizer
-* A saturated output near vdd is pulled back only by a quarter of the branch
-* current. The eq tick pulls both outputs to ground instead, from where the
-* diode loads bring them up to the balanced level on their own strong current.
-Xeq1p   o1p  eqa  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ 0.25 pF to ground in a few ns
-Xeq1n   o1n  eqa  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ matches Xeq1p
+* clamp and equalizer
+* A hit drives one output to vdd, where only a quarter of the branch current
+* pulls it back. The clamp diodes hold the two outputs within about 0.3 V of
+* each other, and with the loads sharing the fixed remainder of the tail current
+* the common mode then stays within about 80 mV of its balanced level. The eq
+* switch removes the difference, so no output is pulled to a rail.
+Xeq1    o1p  eqa  o1n  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.3 pF shorted in a few ns, the lower output is always its source
+Xclp1   o1p  o1p  o1n  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.75 uA near 0.3 V, a few nA/V at balance
+Xcln1   o1n  o1n  o1p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches Xclp1
 
 * ------------------------------------------------------------------------------
 * Stage-1 offset storage
@@ -41,14 +44,15 @@ Xs1np   i2n  oos1b vcm  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p p
 * Stage 2
 * ------------------------------------------------------------------------------
 
-Xstage2 i2p  i2n  o2p  o2n  vbn vbp vdd vss preamp_stage ntail=6 nbleed=9
+Xstage2 i2p  i2n  o2p  o2n  vbn vbp vdd vss preamp_stage ntail=6 nbleed=9 npair=3 wload=0.75u
 
 Xcl2p   o2p  vss  cap_cmim w=3.60u l=3.60u   $ 20 fF, keeps the latch charge sharing near 0.6 without slowing the reset much more
 Xcl2n   o2n  vss  cap_cmim w=3.60u l=3.60u   $ matches Xcl2p
 
-* equalizer
-Xeq2p   o2p  eqa  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ as Xeq1p
-Xeq2n   o2n  eqa  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ matches Xeq2p
+* clamp and equalizer
+Xeq2    o2p  eqa  o2n  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as Xeq1
+Xclp2   o2p  o2p  o2n  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as Xclp1
+Xcln2   o2n  o2n  o2p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches Xclp2
 
 * ------------------------------------------------------------------------------
 * Stage-2 offset storage

@@ -16,8 +16,8 @@ Xtail      tail  clk   vss   vss  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34
 * input pair
 * The pair is kept small because the inputs float on Cc2 at the strobe. With
 * 2 um2 it gives 3.9 mV and keeps 0.7 of the signal when its channels form.
-Xinp       xn    inp   tail  vss  sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ 2 um2 for offset, Cgs about 16 fF
-Xinn       xp    inn   tail  vss  sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ matches Xinp
+Xinp       xn    inp   tail  vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ 1 um2, 5.5 mV alone, small Cgs keeps 0.87 of the signal at the decision
+Xinn       xp    inn   tail  vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ matches Xinp
 
 * cross-coupled pairs
 Xcrossn    dn    dp    xn    vss  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ 0.5 um2, divided by the gain of the pair

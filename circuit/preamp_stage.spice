@@ -3,18 +3,23 @@
 * ==============================================================================
 * The tail and the bleeders are built from the unit devices of garpix_bias, so
 * their currents follow ibias by finger count: ntail units of 0.25 uA, and
-* nbleed quarter units of 62.5 nA in each branch. The bleeder units follow the
+* nbleed quarter units of 62.5 nA in each branch, and npair fingers of 0.6 um
+* on each side of the pair. The bleeder units follow the
 * replica tail, so they carry 3/4 of the real branch current.
 
-.subckt preamp_stage inp inn outp outn vbn vbp vdd vss ntail=8 nbleed=12
+.subckt preamp_stage inp inn outp outn vbn vbp vdd vss ntail=8 nbleed=12 npair=4 wload=1u
 
 * input pair
-Xinp   outn inp  tail vss sg13_lv_nmos w=2.4u l=0.8u ng=4 as=0.55p ad=0.55p ps=4.82u pd=4.82u  $ 1.92 um2 for a 4 mV pair offset, fingers of 0.6 um as the replica in garpix_bias
-Xinn   outp inn  tail vss sg13_lv_nmos w=2.4u l=0.8u ng=4 as=0.55p ad=0.55p ps=4.82u pd=4.82u  $ matches Xinp
+Xinp   outn inp  tail vss sg13_lv_nmos w={npair*0.6u} l=0.8u ng={npair}
++      as={0.6u*(0.34u+(npair-1)/2*0.38u)} ad={0.6u*(0.34u+(npair-1)/2*0.38u)}
++      ps={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ fingers of 0.6 um at 0.25 uA each as the replica in garpix_bias, 4 fingers give 1.92 um2 and 4 mV
+Xinn   outp inn  tail vss sg13_lv_nmos w={npair*0.6u} l=0.8u ng={npair}
++      as={0.6u*(0.34u+(npair-1)/2*0.38u)} ad={0.6u*(0.34u+(npair-1)/2*0.38u)}
++      ps={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ matches Xinp
 
 * diode loads
-Xloadn outn outn vdd  vdd sg13_lv_pmos w=1u   l=20u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gm/Id near 6 at a quarter of the branch current, 1 um wide to avoid the narrow-width rise of VSG
-Xloadp outp outp vdd  vdd sg13_lv_pmos w=1u   l=20u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches Xloadn
+Xloadn outn outn vdd  vdd sg13_lv_pmos w={wload} l=20u ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ gm/Id near 6 at a quarter of the branch current, 1 um wide at 0.25 uA to avoid the narrow-width rise of VSG
+Xloadp outp outp vdd  vdd sg13_lv_pmos w={wload} l=20u ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ matches Xloadn
 
 * bleeders
 Xbldn  outn vbp  vdd  vdd sg13_lv_pmos w={nbleed*0.15u} l=8u ng={nbleed}
@@ -25,8 +30,8 @@ Xbldp  outp vbp  vdd  vdd sg13_lv_pmos w={nbleed*0.15u} l=8u ng={nbleed}
 +      ps={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)} pd={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)}  $ matches Xbldn
 
 * tail
-Xtail  tail vbn  vss  vss sg13_lv_nmos w={ntail*8u} l=4u ng={ntail}
-+      as={8u*(0.34u+(ntail-1)/2*0.38u)} ad={8u*(0.34u+(ntail-1)/2*0.38u)}
-+      ps={2*(8u*((ntail-1)/2+1)+0.34u+(ntail-1)/2*0.38u)} pd={2*(8u*((ntail-1)/2+1)+0.34u+(ntail-1)/2*0.38u)}  $ units of garpix_bias, wide for a low Vdsat at ss and 0 C where the tail sits near 0.1 V
+Xtail  tail vbn  vss  vss sg13_lv_nmos w={ntail*4u} l=2u ng={ntail}
++      as={4u*(0.34u+(ntail-1)/2*0.38u)} ad={4u*(0.34u+(ntail-1)/2*0.38u)}
++      ps={2*(4u*((ntail-1)/2+1)+0.34u+(ntail-1)/2*0.38u)} pd={2*(4u*((ntail-1)/2+1)+0.34u+(ntail-1)/2*0.38u)}  $ units of garpix_bias, W/L of 2 for a low Vdsat at ss and 0 C, small area so the ibias line recovers from a hit's kick
 
 .ends preamp_stage
