@@ -17,7 +17,7 @@ Xrtail  rtail  ibias  vss    vss  sg13_lv_nmos w=4u   l=2u   ng=1 as=1.36p ad=1.
 Xrin    vbp    vreset rtail  vss  sg13_lv_nmos w=0.6u l=0.8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ one stage-1 pair finger at its own current, so rtail sits at the tail level
 
 * bleeder reference
-Xpdio   vbp    vbp    vdd    vdd  sg13_lv_pmos w=0.6u l=8u   ng=4 as=0.14p ad=0.14p ps=2.57u pd=2.57u    $ four quarter units of the stage bleeders
+Xpdio   vbp    vbp    vdd    vdd  sg13_lv_pmos w=0.6u l=4u   ng=4 as=0.14p ad=0.14p ps=2.57u pd=2.57u    $ four quarter units of the stage bleeders
 
 Xw_rtail rtail vss    cparasitic c=0.5f
 

@@ -22,10 +22,10 @@ Xloadn outn outn vdd  vdd sg13_lv_pmos w={wload} l=20u ng=1 as={wload*0.34u} ad=
 Xloadp outp outp vdd  vdd sg13_lv_pmos w={wload} l=20u ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ matches Xloadn
 
 * bleeders
-Xbldn  outn vbp  vdd  vdd sg13_lv_pmos w={nbleed*0.15u} l=8u ng={nbleed}
+Xbldn  outn vbp  vdd  vdd sg13_lv_pmos w={nbleed*0.15u} l=4u ng={nbleed}
 +      as={0.15u*(0.34u+(nbleed-1)/2*0.38u)} ad={0.15u*(0.34u+(nbleed-1)/2*0.38u)}
-+      ps={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)} pd={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)}  $ quarter units of garpix_bias, long L so the VSD difference costs under 0.2 %
-Xbldp  outp vbp  vdd  vdd sg13_lv_pmos w={nbleed*0.15u} l=8u ng={nbleed}
++      ps={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)} pd={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)}  $ quarter units of garpix_bias, L of 4 um so the vbp line recovers from the kick of a hit within 0.3 us
+Xbldp  outp vbp  vdd  vdd sg13_lv_pmos w={nbleed*0.15u} l=4u ng={nbleed}
 +      as={0.15u*(0.34u+(nbleed-1)/2*0.38u)} ad={0.15u*(0.34u+(nbleed-1)/2*0.38u)}
 +      ps={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)} pd={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)}  $ matches Xbldn
 
