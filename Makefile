@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/garpix_seq.sv
 COSIM    := rtl/garpix_seq_cosim.sv
 
-.PHONY: all rtl function test signoff spread-check clean
+.PHONY: all rtl function test signoff spread-check crossings storage-range clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pixel with the sequencer at one corner
@@ -56,6 +56,34 @@ signoff: rtl
 spread-check: rtl
 	$(SIGNOFF) sim signoff/garpix.toml spread spread_search --corner $(CORNER) --samples 5 --out build/sim/spread_check > build/spread_check.log
 	$(PYTHON) scripts/compare_search.py build/sim/spread_check/spec
+
+# Each block's shortest benches at the crossings of the ranges, with gain held
+# at the crossing's own supply and temperature.
+
+CROSSINGS := ss_high_cold:1.32:0 tt_low_cold:1.08:0 ff_low_cold:1.08:0 ff_hot_low_wcs:1.08:70 ss_cold_bcs:1.08:0
+
+crossings: rtl
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	  $(SIGNOFF) sim bench/records.toml gain --corner $$corner --at vdd=$$vdd --at temp=$$temp \
+	    --out build/crossings/$$corner/gain > build/crossings/$$corner.gain.log 2>&1; \
+	  $(SIGNOFF) sim bench/records.toml function testmode settle --corner $$corner \
+	    --out build/crossings/$$corner/rest > build/crossings/$$corner.rest.log 2>&1; \
+	  grep -h "^row" build/crossings/$$corner.gain.log build/crossings/$$corner.rest.log; \
+	done
+	$(SIGNOFF) sim bench/records.toml noise --corner ff_hot_low_wcs \
+	  --out build/crossings/ff_hot_low_wcs/noise > build/crossings/ff_hot_low_wcs.noise.log 2>&1; \
+	  grep -h "^row" build/crossings/ff_hot_low_wcs.noise.log
+
+# Stage imbalance at storage against each stage's linear range, on 300
+# mismatch samples at the highest-gain point.
+
+storage-range: rtl
+	@mkdir -p build
+	$(SIGNOFF) sim bench/records.toml storage_range --corner ss_high_cold --samples 300 -j 3 \
+	  --out build/sim/storage_range > build/storage_range.log
+	@grep "^row" build/storage_range.log
 
 clean:
 	rm -rf build

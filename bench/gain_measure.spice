@@ -4,7 +4,9 @@
 * Two probe charges follow the storage phases, the first with the latch off and
 * the second while the strobe holds the latch on after its decision, so the
 * second sees the latch pair's full gate load on Cc2. The deck's probe source,
-* sized by qprobe, puts +q into the input at 2 us and -2q at 4.5 us.
+* sized by qprobe, puts +q into the input at 2 us and -2q at 4.5 us. The
+* operating levels of each stage are read 5 ns before its own storage switch
+* opens (oos1 at 0.6 us, oos2 at 1 us).
 
 .control
 
@@ -15,6 +17,7 @@ alterparam tstrobe      = 3.5u
 alterparam strobe_width = 3u
 reset
 save in vthr xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.i2p xdut.xcore.i2n xdut.xcore.o2p xdut.xcore.o2n xdut.xcore.lp xdut.xcore.ln
+save xdut.xcore.xstage1.tail xdut.xcore.xstage2.tail
 tran 2n 6u
 
 let vin  = v(in) - v(vthr)
@@ -47,6 +50,14 @@ meas tran o2_3   find vo2  at=5.8u
 meas tran lat_2  find vlat at=4.4u
 meas tran lat_3  find vlat at=5.8u
 
+* levels at storage
+meas tran o1p_st   find v(xdut.xcore.o1p)          at=595n
+meas tran o1n_st   find v(xdut.xcore.o1n)          at=595n
+meas tran tail1_st find v(xdut.xcore.xstage1.tail) at=595n
+meas tran o2p_st   find v(xdut.xcore.o2p)          at=995n
+meas tran o2n_st   find v(xdut.xcore.o2n)          at=995n
+meas tran tail2_st find v(xdut.xcore.xstage2.tail) at=995n
+
 let div2_off = (lat_1 - lat_0) / (o2_1 - o2_0)
 let a1       = (o1_3 - o1_2) / (in_3 - in_2)
 let div1     = (i2_3 - i2_2) / (o1_3 - o1_2)
@@ -54,6 +65,16 @@ let a2       = (o2_3 - o2_2) / (i2_3 - i2_2)
 let div2     = (lat_3 - lat_2) / (o2_3 - o2_2)
 let a12      = (lat_3 - lat_2) / (in_3 - in_2)
 let a12_off  = (lat_1 - lat_0) / (in_1 - in_0)
+let o1_cm     = (o1p_st + o1n_st) / 2
+let o2_cm     = (o2p_st + o2n_st) / 2
+let vds1p     = o1p_st - tail1_st
+let vds1n     = o1n_st - tail1_st
+let vds2p     = o2p_st - tail2_st
+let vds2n     = o2n_st - tail2_st
+let vds_tail1 = tail1_st
+let vds_tail2 = tail2_st
+print o1_cm vds1p vds1n vds_tail1
+print o2_cm vds2p vds2n vds_tail2
 print a1 div1 a2 div2 div2_off a12_off
 print a12
 .endc

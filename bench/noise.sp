@@ -23,7 +23,8 @@ ranc_i2n xdut.xcore.i2n vcm    {ranchor} noisy=0
 ranc_lp  xdut.xcore.lp  vcml   {ranchor} noisy=0
 ranc_ln  xdut.xcore.ln  vcml   {ranchor} noisy=0
 
-* node capacitance probes, driven only in their own AC run
+* input and storage node probes, driven only in their own AC runs
+iprobe1 0 in             dc 0 ac 0
 iprobe2 0 xdut.xcore.i2p dc 0 ac 0
 iprobe3 0 xdut.xcore.lp  dc 0 ac 0
 

@@ -4,11 +4,13 @@
 * ngspice devices are silent in transient, so the noise of the clocked chain is
 * an estimate from .noise in the integration configuration. The output density
 * at the latch input is weighted by 4 sin^2(pi f T), with T = 8.8 us from the
-* oos2 release to the strobe, and referred to the input by A12. The kTC of the
-* two storage nodes is added on both sides, and the charge per volt of
-* threshold from the prelude converts the result to electrons. The deck holds
-* noiseless anchors on the input (ranc_in, valued by ranchor) and on the
-* storage nodes, and the current probes iprobe2 on i2p and iprobe3 on lp.
+* oos2 release to the strobe, and the kTC of the two storage nodes is added
+* there on both sides. The sum is referred to electrons through the
+* latch-input change per electron on the floating input with vthr fixed, which
+* holds the Miller charge of the moving stage-1 outputs. The prelude's charge
+* per volt of threshold sets vstep alone. The deck holds noiseless anchors on
+* the input (ranc_in, valued by ranchor) and on the storage nodes, and the
+* current probes iprobe1 on the input, iprobe2 on i2p and iprobe3 on lp.
 
 .control
 
@@ -78,6 +80,17 @@ let c3 = 1 / (2 * pi * 20e3 * mag(v(xdut.xcore.lp)))
 set c3 = $&c3
 alter iprobe3 acmag = 0
 
+* latch-input change per electron
+* The anchor on the input only adds a real part to the input admittance, so
+* the capacitance is read from its imaginary part.
+alter iprobe1 acmag = 1
+ac lin 1 20k 20k
+let c_in = imag(1 / v(in)) / (2 * pi * 20e3)
+let latch_per_v = mag((v(xdut.xcore.lp) - v(xdut.xcore.ln)) / v(in))
+let latch_per_e = latch_per_v * 1.602177e-19 / c_in
+set latch_per_e = $&latch_per_e
+alter iprobe1 acmag = 0
+
 * output noise at the latch input
 * Above 1 MHz the sweep is too coarse for the weight, which is replaced there by
 * its mean of 2.
@@ -95,29 +108,51 @@ let vout2 = sw[length(sw) - 1]
 * Input-referred estimate
 * ------------------------------------------------------------------------------
 
-let kt       = 1.380649e-23 * ($tempc + 273.15)
-let cin      = $cin_ff * 1e-15
-let a1       = $a1
-let div1     = $div1
-let a12      = $a12_ac
-let c2       = $c2
-let c3       = $c3
-let v_chain  = vout2 / a12^2
-let v_ktc2   = 2 * kt / (c2 * (a1 * div1)^2)
-let v_ktc3   = 2 * kt / (c3 * a12^2)
-let noise_e  = cin / 1.602177e-19 * sqrt(v_chain + v_ktc2 + v_ktc3)
-let chain_e  = cin / 1.602177e-19 * sqrt(v_chain)
-let ktc_e    = cin / 1.602177e-19 * sqrt(v_ktc2 + v_ktc3)
-let cin_ff   = $cin_ff
-let pole1_mhz = $pole1_mhz
-let pole2_mhz = $pole2_mhz
-let nbw_mhz  = $nbw_mhz
-let c2_ff    = c2 * 1e15
-let c3_ff    = c3 * 1e15
-let temp_c   = $tempc
+let kt          = 1.380649e-23 * ($tempc + 273.15)
+let a1          = $a1
+let div1        = $div1
+let a12         = $a12_ac
+let c2          = $c2
+let c3          = $c3
+let latch_per_e = $latch_per_e
+let v_chain     = vout2
+let v_ktc2      = 2 * kt / c2 * (a12 / (a1 * div1))^2
+let v_ktc3      = 2 * kt / c3
+let noise_e     = sqrt(v_chain + v_ktc2 + v_ktc3) / latch_per_e
+let chain_e     = sqrt(v_chain) / latch_per_e
+let ktc_e       = sqrt(v_ktc2 + v_ktc3) / latch_per_e
+let csig_ff     = a12 * 1.602177e-19 / latch_per_e * 1e15
+let latch_uv_per_e = latch_per_e * 1e6
+let pole1_mhz   = $pole1_mhz
+let pole2_mhz   = $pole2_mhz
+let nbw_mhz     = $nbw_mhz
+let c2_ff       = c2 * 1e15
+let c3_ff       = c3 * 1e15
+let temp_c      = $tempc
 print temp_c a1 div1 a12 c2_ff c3_ff
+print csig_ff latch_uv_per_e
 print pole1_mhz pole2_mhz nbw_mhz
-print chain_e ktc_e
-print noise_e
-echo "noise_e is an estimate from .noise in the integration configuration and the storage kTC"
+set noise_fault = 0
+if $?cin_ff
+  let cin_ff = $cin_ff
+  print cin_ff
+else
+  echo "Error: the prelude left no charge per volt of threshold"
+  set noise_fault = 1
+end
+set charge_seen = 0
+if $?latch_per_e
+  if latch_per_e gt 0
+    set charge_seen = 1
+  end
+end
+if $charge_seen eq 0
+  echo "Error: a charge on the input does not reach the latch inputs"
+  set noise_fault = 1
+end
+if $noise_fault eq 0
+  print chain_e ktc_e
+  print noise_e
+  echo "noise_e is an estimate from .noise in the integration configuration and the storage kTC"
+end
 .endc

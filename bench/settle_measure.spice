@@ -1,143 +1,198 @@
 * ==============================================================================
-* settle_measure.spice : reset and offset storage times after a hit
+* settle_measure.spice : settling of every node after a full-scale hit
 * ==============================================================================
-* The first cycle ends in a 100 ke hit. In the next cycle each release waits
-* until its node (in, then o1p and o1n, then o2p and o2n) stays within 0.1 % of
-* the value that it reaches when its own phase and every later phase last 3 us,
-* with the earlier releases at their found times. settle_us is the sum of the
-* three phase times. tau1_ns and tau2_ns are the differential time constants of
-* the stage outputs in the reset configuration, from the corner frequency of
-* their output impedance. A run whose first cycle ends without a hit, whose
-* input never moves, or whose stage outputs sit near ground prints an error and
-* no figure. The deck holds the probes iprobe1p to iprobe2n and
-* times its releases with the parameters tc, t1, t2 and t3.
+* The deck holds the two-cycle phase sources of settle_phases.spice and the
+* sensor charge qsig. Each node of the cycle after a 100 ke hit is compared on
+* a 2 ns grid with the same cycle after an empty one, and with a cycle whose
+* four reset phases last 3 us each. A node's time is the last grid point,
+* counted from the cycle start and up to the strobe, where it lies outside
+* 0.1 % of either reference.
 
 .control
 
 * ------------------------------------------------------------------------------
-* Reset time constants
+* Bench constants
 * ------------------------------------------------------------------------------
-* At time zero every switch is closed, so the operating point is the reset
-* configuration.
+* A failed let keeps its old value, so every name of this bench is cleared
+* first and a missing node stays missing.
 
-alter iprobe1p acmag = 1
-alter iprobe1n acmag = 1
-alter iprobe1n acphase = 180
-alter iprobe2p acmag = 1
-alter iprobe2n acmag = 1
-alter iprobe2n acphase = 180
-ac dec 50 1k 1g
-let z1 = mag(v(xdut.xcore.o1p) - v(xdut.xcore.o1n))
-let z2 = mag(v(xdut.xcore.o2p) - v(xdut.xcore.o2n))
-let z1c = z1[0] / sqrt(2)
-let z2c = z2[0] / sqrt(2)
-meas ac f1 when z1=z1c fall=1
-meas ac f2 when z2=z2c fall=1
-let tau1 = 1e9 / (2 * pi * f1)
-let tau2 = 1e9 / (2 * pi * f2)
-set tau1_ns = $&tau1
-set tau2_ns = $&tau2
-alter iprobe1p acmag = 0
-alter iprobe1n acmag = 0
-alter iprobe2p acmag = 0
-alter iprobe2n acmag = 0
-
-let qful = 1e5 * 1.602177e-19
+setplot const
+let settle_us = 0
+unlet settle_us
 set settle_fault = 0
-save in hit xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.o2p xdut.xcore.o2n
+
+let grid       = 2e-9
+let cycle      = 10e-6
+let band       = 1e-3
+let qful       = 1e5 * 1.602177e-19
+let stretch    = 3e-6
+let fit_from   = 2e-6
+let fit_to     = 2.98e-6
+compose real_start    values 0 100e-9 300e-9 600e-9 1e-6
+compose stretch_start values 0 3e-6 6e-6 9e-6 12e-6
+let window     = 8.8e-6 + real_start[4]
+let real_stop  = cycle + window
+let long_stop  = cycle + window + stretch_start[4] - real_start[4]
+let points     = floor(window / grid + 0.5)
+let first      = floor(cycle / grid + 0.5)
+let shift      = floor((stretch_start[4] - real_start[4]) / grid + 0.5)
+
+set nodes  = ( in ibias xdut.vbp xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.o2p xdut.xcore.o2n xdut.xcore.lp xdut.xcore.ln )
+set labels = ( in ibias vbp o1p o1n o2p o2n lp ln )
+save in ibias hit vdd xdut.vbp xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.o2p xdut.xcore.o2n xdut.xcore.lp xdut.xcore.ln
+
+* One strobe, in the first cycle only
+alterparam strobe_period = 100e-6
 
 * ------------------------------------------------------------------------------
-* Input reset, every phase 3 us
+* Cycle after a hit
 * ------------------------------------------------------------------------------
 
 alterparam qsig = $&qful
-alterparam tsig = 3u
+alterparam tsig = 3e-6
 reset
-tran 2n 16.1u
+tran 2n $&real_stop
 meas tran hit_full find v(hit) at=9.99u
-if hit_full lt 0.5
+if hit_full lt 0.5 * v(vdd)[0]
   echo "Error: the first cycle of the settle bench ended without a hit"
   set settle_fault = 1
 end
-
-* Vectors live in the plot of their run, so times carry over as variables.
-let tc   = 10e-6
-let tph  = 3e-6
-let tend = tc + tph - 5e-9
-meas tran ref_in find v(in) at=$&tend
-let err  = abs(v(in) - ref_in) - 1e-3 * abs(ref_in)
-let late = (err gt 0) * (time ge tc) * (time le tend) * time
-let t1   = vecmax(late) - tc
-if vecmax(late) eq 0
-  echo "Error: the input never left its settling band after the hit"
-  set settle_fault = 1
-end
-
-set t1 = $&t1
+linearize $nodes
+set hit_plot = $curplot
 
 * ------------------------------------------------------------------------------
-* Stage-1 storage
+* Cycle after an empty cycle, same ticks
 * ------------------------------------------------------------------------------
 
-alterparam t1 = $t1
+setplot const
+alterparam qsig = 0
 reset
-let tstop = 10e-6 + $t1 + 3e-6 + 50e-9
-tran 2n $&tstop
-
-let tc   = 10e-6
-let tph  = 3e-6
-let t1   = $t1
-let tbeg = tc + t1
-let tend = tc + t1 + tph - 5e-9
-meas tran ref_o1p find v(xdut.xcore.o1p) at=$&tend
-meas tran ref_o1n find v(xdut.xcore.o1n) at=$&tend
-if (ref_o1p lt 0.1) or (ref_o1n lt 0.1)
-  echo "Error: a stage-1 output sits below 0.1 V, so it is not the stage output"
+tran 2n $&real_stop
+meas tran hit_empty find v(hit) at=9.99u
+if hit_empty gt 0.5 * v(vdd)[0]
+  echo "Error: the empty first cycle of the settle bench ended in a hit"
   set settle_fault = 1
 end
-let errp = abs(v(xdut.xcore.o1p) - ref_o1p) - 1e-3 * abs(ref_o1p)
-let errn = abs(v(xdut.xcore.o1n) - ref_o1n) - 1e-3 * abs(ref_o1n)
-let late = ((errp gt 0) + (errn gt 0) gt 0) * (time ge tbeg) * (time le tend) * time
-let t2   = vecmax(late) - tbeg
-let t2   = t2 * (t2 gt 0)
-set t2 = $&t2
+linearize $nodes
+set empty_plot = $curplot
 
 * ------------------------------------------------------------------------------
-* Stage-2 storage
+* Cycle after an empty cycle, reset phases of 3 us
 * ------------------------------------------------------------------------------
 
-alterparam t2 = $t2
+setplot const
+let long_eq   = stretch_start[1]
+let long_rst  = stretch_start[2]
+let long_oos1 = stretch_start[3]
+let long_oos2 = stretch_start[4]
+alterparam release_eq   = $&long_eq
+alterparam release_rst  = $&long_rst
+alterparam release_oos1 = $&long_oos1
+alterparam release_oos2 = $&long_oos2
 reset
-let tstop = 10e-6 + $t1 + $t2 + 3e-6 + 50e-9
-tran 2n $&tstop
+tran 2n $&long_stop
+linearize $nodes
+set long_plot = $curplot
+alterparam release_eq   = 100e-9
+alterparam release_rst  = 300e-9
+alterparam release_oos1 = 600e-9
+alterparam release_oos2 = 1e-6
 
-let tc   = 10e-6
-let tph  = 3e-6
-let t1   = $t1
-let t2   = $t2
-let tau1_ns = $tau1_ns
-let tau2_ns = $tau2_ns
-let tbeg = tc + t1 + t2
-let tend = tc + t1 + t2 + tph - 5e-9
-meas tran ref_o2p find v(xdut.xcore.o2p) at=$&tend
-meas tran ref_o2n find v(xdut.xcore.o2n) at=$&tend
-if (ref_o2p lt 0.1) or (ref_o2n lt 0.1)
-  echo "Error: a stage-2 output sits below 0.1 V, so it is not the stage output"
+* A transient that stopped early leaves a short grid.
+setplot const
+let hit_points   = length({$hit_plot}.time)
+let empty_points = length({$empty_plot}.time)
+let long_points  = length({$long_plot}.time)
+if (hit_points lt first + points + 1) or (empty_points lt first + points + 1)
+  echo "Error: a transient of the settle bench stopped before the strobe"
   set settle_fault = 1
 end
-let errp = abs(v(xdut.xcore.o2p) - ref_o2p) - 1e-3 * abs(ref_o2p)
-let errn = abs(v(xdut.xcore.o2n) - ref_o2n) - 1e-3 * abs(ref_o2n)
-let late = ((errp gt 0) + (errn gt 0) gt 0) * (time ge tbeg) * (time le tend) * time
-let t3   = vecmax(late) - tbeg
-let t3   = t3 * (t3 gt 0)
+if long_points lt first + shift + points + 1
+  echo "Error: the long-phase transient of the settle bench stopped before the strobe"
+  set settle_fault = 1
+end
 
-* figures
-let rst_us   = t1 * 1e6
-let oos1_us  = t2 * 1e6
-let oos2_us  = t3 * 1e6
-let settle_us = rst_us + oos1_us + oos2_us
+* ------------------------------------------------------------------------------
+* Node times
+* ------------------------------------------------------------------------------
+* In each 3 us phase the last microsecond is fitted with a line, and the
+* reference is that line at the real offset into the phase. The input-pair gate
+* leakage ramps the floating input and every node behind it, and the ramp
+* over the extra phase length is taken out of every later phase, because a
+* ramp is not settling. After the oos2 release the long cycle is read at the
+* same time after its own release.
+
+let offset = vector(points + 1) * grid
+let count  = 0
+let n = 1
+while n le 9
+  set node  = $nodes[$&n]
+  set label = $labels[$&n]
+  foreach name trace early long piece slope level fixed after reference_long miss_early miss_long outside late
+    let {$name} = 0
+  end
+  unlet trace early long piece slope level fixed after reference_long miss_early miss_long outside late
+  let trace = {$hit_plot}.{$node}[first, first + points]
+  let early = {$empty_plot}.{$node}[first, first + points]
+  let long  = {$long_plot}.{$node}
+
+  let reference_long = 0 * offset
+  let fixed = 0
+  let phase = 0
+  while phase lt 4
+    let fit_first  = floor((cycle + stretch_start[phase] + fit_from) / grid + 0.5)
+    let fit_last   = floor((cycle + stretch_start[phase] + fit_to) / grid + 0.5)
+    let piece      = long[fit_first, fit_last]
+    let piece_time = (vector(fit_last - fit_first + 1) + fit_first) * grid - cycle - stretch_start[phase]
+    let slope      = (mean(piece * piece_time) - mean(piece) * mean(piece_time)) / (mean(piece_time * piece_time) - mean(piece_time)^2)
+    let level      = mean(piece) - slope * mean(piece_time)
+    let inside     = (offset ge real_start[phase]) * (offset lt real_start[phase + 1])
+    let reference_long = reference_long + inside * (level + slope * (offset - real_start[phase]) - fixed)
+    let fixed      = fixed + slope * (stretch - (real_start[phase + 1] - real_start[phase]))
+    let phase      = phase + 1
+  end
+  let after = long[first + shift, first + shift + points]
+  let reference_long = reference_long + (offset ge real_start[4]) * (after - fixed)
+
+  let miss_early = abs(trace - early) - band * abs(early)
+  let miss_long  = abs(trace - reference_long) - band * abs(reference_long)
+  let outside    = ((miss_early gt 0) + (miss_long gt 0)) gt 0
+  let late       = vecmax(outside * offset)
+  let settle_{$label}_us = late * 1e6
+  let count      = count + (late ge 0)
+
+  * A node that rests near ground has no 0.1 % band, which a missing node would meet.
+  if early[points] lt 0.1
+    echo "Error: $label sits below 0.1 V at the strobe of the empty cycle, so it is not the node"
+    set settle_fault = 1
+  end
+  let n = n + 1
+end
+
+* The hit must still be on the input at the cycle start.
+let input_hit   = {$hit_plot}.in[first]
+let input_empty = {$empty_plot}.in[first]
+if abs(input_hit - input_empty) lt 20 * band * abs(input_empty)
+  echo "Error: the input shows no hit at the start of the settle cycle"
+  set settle_fault = 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+if count lt 9
+  echo "Error: the settle bench measured only part of its nodes"
+  set settle_fault = 1
+end
 if $settle_fault eq 0
-  print rst_us oos1_us oos2_us tau1_ns tau2_ns
+  print settle_in_us settle_ibias_us settle_vbp_us
+  print settle_o1p_us settle_o1n_us settle_o2p_us settle_o2n_us
+  print settle_lp_us settle_ln_us
+  let settle_us = settle_in_us
+  foreach label ibias vbp o1p o1n o2p o2n lp ln
+    let settle_us = settle_us + (settle_{$label}_us - settle_us) * (settle_{$label}_us gt settle_us)
+  end
   print settle_us
 end
 .endc

@@ -17,6 +17,7 @@ HOLD_S = 8.8e-6
 PROBE_CHARGE_E = 150
 PROBE_WINDOW_S = 1.4e-6
 INPUT_CAP = 60e-15
+MILLER_FACTOR = 10
 BURST_S = 2e-6 + 10e-9
 AVERAGE_S = 20e-6
 
@@ -125,6 +126,11 @@ def cosine_integral(a, b, delay):
                                   - math.exp(-2 * math.pi * b * delay) / b)
 
 
+def signal_capacitance(deck):
+    # The input Miller load of standin_chain.spice sees ten times the input.
+    return INPUT_CAP + MILLER_FACTOR * settings(deck)["cmiller"]
+
+
 def expected_noise(deck, hold=HOLD_S):
     # hold=None gives the flat weight of 2 at every frequency.
     p = settings(deck)
@@ -145,12 +151,14 @@ def expected_noise(deck, hold=HOLD_S):
     kt = BOLTZMANN * (p["temp"] + 273.15)
     v_chain = 4 * kt * p["rnoise"] * weighted / response
     v_ktc = 2 * kt / (c2 * (a1 * div1) ** 2) + 2 * kt / (c3 * a12 ** 2)
-    electrons = p["cin_ff"] * 1e-15 / QE
+    csig = signal_capacitance(deck)
+    electrons = csig / QE
 
     return {
         "temp_c": p["temp"],
         "a1": a1, "div1": div1, "a2": a2, "div2_off": div2, "a12": a12,
         "c2_ff": c2 * 1e15, "c3_ff": c3 * 1e15,
+        "cin_ff": p["cin_ff"], "csig_ff": csig * 1e15, "latch_uv_per_e": a12 * QE / csig * 1e6,
         "pole1_mhz": pole1 * math.sqrt(1 + 2 * (PROBE_HZ / pole1) ** 2) / 1e6,
         "pole2_mhz": pole2 * math.sqrt(1 + 2 * (PROBE_HZ / pole2) ** 2) / 1e6,
         "nbw_mhz": band / response / 1e6,
@@ -194,6 +202,18 @@ class TestNoiseEstimate(FigureCase):
     def test_storage_capacitance(self):
         self.check(["c2_ff", "c3_ff"], EXACT)
 
+    def test_charge_referral(self):
+        # case strength
+        # The signal capacitance lies above the charge per volt of threshold
+        # in the first deck and below it in the second, each by over 10 %, so
+        # a noise referred with cin_ff misses.
+        for deck, above in (("noise_p_first.sp", True), ("noise_n_first.sp", False)):
+            with self.subTest(deck=deck):
+                ratio = signal_capacitance(deck) / (settings(deck)["cin_ff"] * 1e-15)
+                self.assertEqual(ratio > 1, above)
+                self.assertGreater(abs(ratio - 1), 0.1)
+        self.check(["cin_ff", "csig_ff", "latch_uv_per_e"], EXACT)
+
     def test_poles(self):
         self.check(["pole1_mhz", "pole2_mhz"], POLE_TOLERANCE)
 
@@ -225,6 +245,11 @@ class TestNoiseFailures(FigureCase):
         self.assertIn("a12_ac", run.failed_measures())
         self.assert_failed(run, ["a12", "chain_e", "ktc_e", "noise_e"])
 
+    def test_input_held(self):
+        run = run_deck("noise_fail_no_charge.sp")
+        self.assertNotEqual(run.errors(), [])
+        self.assert_failed(run, ["csig_ff", "chain_e", "ktc_e", "noise_e"])
+
     def test_no_charge_per_volt(self):
         run = run_deck("noise_fail_no_cin.sp")
         self.assertNotEqual(run.errors(), [])
@@ -251,6 +276,27 @@ def expected_gain(deck):
     }
 
 
+# Before storage the chain sees the standing input of 1 mV (vreset less vref),
+# and stage 2 sees none, because its inputs have not moved since the operating
+# point.
+
+STANDING_INPUT = 1e-3
+
+
+def expected_levels(deck):
+    p = settings(deck)
+    o1p = 0.6 + p["offset1"] / 2 + p["split1"] * p["gain1"] * STANDING_INPUT
+    o1n = 0.6 - p["offset1"] / 2 - (1 - p["split1"]) * p["gain1"] * STANDING_INPUT
+    o2p = 0.6 + p["offset2"] / 2
+    o2n = 0.6 - p["offset2"] / 2
+    return {
+        "o1_cm": (o1p + o1n) / 2, "o2_cm": (o2p + o2n) / 2,
+        "vds1p": o1p - p["tail1"], "vds1n": o1n - p["tail1"],
+        "vds2p": o2p - p["tail2"], "vds2n": o2n - p["tail2"],
+        "vds_tail1": p["tail1"], "vds_tail2": p["tail2"],
+    }
+
+
 class TestGainMeasure(FigureCase):
 
     # The first deck swings stage 1 on p and stage 2 on n, has A1 above A2, a
@@ -263,6 +309,22 @@ class TestGainMeasure(FigureCase):
 
     def test_figures(self):
         self.check_figures(expected_gain)
+
+    def test_storage_levels(self):
+        # case strength
+        # The p side sits higher in one stage and lower in the other, and the
+        # tail levels are ordered one way in the first deck and the other way
+        # in the second, so a swapped side or stage is caught.
+        for deck in self.DECKS:
+            with self.subTest(deck=deck):
+                levels = expected_levels(deck)
+                self.assertGreater(abs(levels["vds1p"] - levels["vds1n"]), 0.002)
+                self.assertGreater(abs(levels["vds2p"] - levels["vds2n"]), 0.002)
+                self.assertNotEqual(levels["vds1p"] > levels["vds1n"], levels["vds2p"] > levels["vds2n"])
+        orders = [expected_levels(deck)["vds_tail1"] > expected_levels(deck)["vds_tail2"]
+                  for deck in self.DECKS]
+        self.assertEqual(sorted(orders), [False, True])
+        self.check_figures(expected_levels)
 
     def test_case_strength(self):
         # The drift over a window must be comparable with the probe step, and

@@ -35,7 +35,13 @@ STAND_INS = {
     "threshold_testmode.sp":        (75e-15, 0.0,      12,   0.25e-3,  0.2e-3),
     "threshold_testmode_cubic.sp":  (75e-15, 0.0,      12,   0.25e-3,  0.2e-3),
     "fail_second_search.sp":        (60e-15, 0.0,      10,   0.8e-3,   0.3e-3),
+    "search_secant_above.sp":       (60e-15, 0.0,      10,   0.8e-3,   0.28e-3),
+    "search_secant_below.sp":       (60e-15, 0.0,      10,   0.8e-3,   0.27e-3),
 }
+
+SEARCH_WINDOW_E = 80
+SEARCH_STEPS = 8
+SEARCH_TOLERANCE_E = 0.05
 
 
 def expected_cin_ff(deck):
@@ -101,9 +107,12 @@ class DeckRun:
 
     def errors(self):
         # ngspice writes its own errors to stderr, and the measure code echoes
-        # its checks to stdout. signoff reads both.
+        # its checks to stdout. signoff reads both. An expression on a vector
+        # that is missing is only a warning in ngspice, and voids a run in
+        # signoff.
         lines = self.stderr.splitlines() + self.stdout.splitlines()
-        return [line for line in lines if line.startswith("Error") or "aborted" in line]
+        return [line for line in lines if line.startswith("Error") or "aborted" in line
+                or "is not available or has zero length" in line]
 
 
 @functools.lru_cache(maxsize=None)
@@ -120,6 +129,19 @@ def run_deck(deck):
             cwd=folder, env=environment, capture_output=True, text=True,
             timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
     return DeckRun(deck, completed)
+
+
+def expected_search_e(deck, centre_e):
+    # The bisection counts a cycle whose charge lies above the threshold.
+    threshold = expected_threshold_e(deck)
+    low, high = centre_e - SEARCH_WINDOW_E, centre_e + SEARCH_WINDOW_E
+    for _ in range(SEARCH_STEPS):
+        middle = (low + high) / 2
+        if middle > threshold:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
 def refine_e(q_three, m_three, q_point, m_point):
@@ -236,6 +258,50 @@ class TestThresholdSecant(unittest.TestCase):
     def test_test_mode_after_direct_cubic(self):
         # With a strong cubic term the search must start near its own threshold.
         self.check_test_mode("threshold_testmode_cubic.sp")
+
+
+# ------------------------------------------------------------------------------
+# Secant against the bisection
+# ------------------------------------------------------------------------------
+
+class TestSearchDifference(unittest.TestCase):
+
+    def check_difference(self, deck, secant_above):
+        run = run_deck(deck)
+        self.assertEqual(run.failed_measures(), [], deck)
+        self.assertEqual(run.errors(), [], deck)
+
+        # case strength
+        # The threshold sits at least 0.15 e from the middle of the last
+        # 0.625 e step, on the named side, so the window centre may move by
+        # the prelude's error without changing the step.
+        threshold = expected_threshold_e(deck)
+        search = expected_search_e(deck, expected_cross_e(deck))
+        self.assertEqual(threshold > search, secant_above)
+        self.assertGreater(abs(threshold - search), 0.15)
+
+        self.assertAlmostEqual(run.value("search_e"),
+                               expected_search_e(deck, run.value("cross_e")),
+                               delta=SEARCH_TOLERANCE_E)
+        self.assertAlmostEqual(run.value("threshold_e"), threshold, delta=SEARCH_TOLERANCE_E)
+        self.assertEqual(run.value("threshold_e") > run.value("search_e"), secant_above)
+        # The results pass between the includes in variables of six digits.
+        self.assertAlmostEqual(run.value("difference_e"),
+                               abs(run.value("threshold_e") - run.value("search_e")), delta=0.01)
+
+    def test_secant_above(self):
+        self.check_difference("search_secant_above.sp", secant_above=True)
+
+    def test_secant_below(self):
+        self.check_difference("search_secant_below.sp", secant_above=False)
+
+    def test_latch_never_falls(self):
+        # Without a strobe no cycle is counted, so the bisection runs to the
+        # top of its window, which must not pass for a threshold.
+        run = run_deck("search_fail_no_strobe.sp")
+        self.assertNotEqual(run.errors(), [])
+        self.assertEqual(run.values("search_e"), [])
+        self.assertEqual(run.values("difference_e"), [])
 
 
 # ------------------------------------------------------------------------------

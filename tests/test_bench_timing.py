@@ -2,65 +2,107 @@
 # test_bench_timing.py : settle and function bench measures on stand-ins
 # ==============================================================================
 
+import functools
 import math
 import unittest
 
+from test_bench_figures import settings
 from test_bench_measures import QE, run_deck
 
-PHASE_S = 3e-6 - 5e-9
 EDGE_S = 2e-9
 STEP_S = 2e-9
+MODEL_STEP_S = 0.05e-9
+MODEL_STOP_S = 0.8e-6
 BAND = 1e-3
 VRESET = 0.45
 FULL_SCALE_E = 1e5
+RELEASE_EQ_S = 100e-9
+RELEASE_RST_S = 300e-9
+EXTRA_S = 5.3e-6
+STROBE_US = 9.8
 
-TAU_TOLERANCE = 0.005
 CIN_TOLERANCE = 0.001
 COUNT_TOLERANCE = 1e-6
 
 # ------------------------------------------------------------------------------
 # Settle stand-ins
 # ------------------------------------------------------------------------------
-# These repeat the .param lines and the standin_core of each deck in
-# tests/cases. The hit is full scale with the sign of sensor_on, and output
-# levels are (before, after) the release. Every output is the slower one of
-# its pair in two decks, moving up in one and down in the other.
+# The input and stage-1 outputs of settle_core.spice are integrated here from
+# the cycle start, after a hit and after an empty cycle, with exact exponential
+# steps of 50 ps. Stage 2 has a gain of zero until its input is released, so
+# its outputs only recover from the eq tick. In the long phases every node of
+# these decks settles to its level (the input to vreset), and to ground in the
+# eq phase. A node's time is the last 2 ns grid point outside 0.1 % of either.
 
-SETTLE_STAND_INS = {
-    #                               hit  cin      input_tau  tau1   o1p           o1n           tau2   o2p           o2n
-    "settle_p_slower.sp":          (1,   100e-15, 50e-9,     40e-9, (0.60, 0.80), (0.60, 0.55), 25e-9, (0.50, 0.30), (0.50, 0.55)),
-    "settle_p_slower_flipped.sp":  (1,   120e-15, 40e-9,     50e-9, (0.60, 0.40), (0.60, 0.65), 30e-9, (0.50, 0.70), (0.50, 0.45)),
-    "settle_n_slower.sp":          (1,   80e-15,  70e-9,     30e-9, (0.60, 0.65), (0.60, 0.35), 20e-9, (0.50, 0.45), (0.50, 0.80)),
-    "settle_n_slower_flipped.sp":  (-1,  90e-15,  60e-9,     35e-9, (0.60, 0.55), (0.60, 0.85), 22e-9, (0.50, 0.58), (0.50, 0.25)),
-}
-
-
-def input_time(hit, cin, tau):
-    # The reset conductance ramps up with the 2 ns edge of rst, so the decay
-    # starts half an edge after the cycle start.
-    start = FULL_SCALE_E * QE / cin
-    final = start * math.exp(-(PHASE_S - EDGE_S / 2) / tau)
-    reference = VRESET + hit * final
-    return EDGE_S / 2 + tau * math.log(start / (final + BAND * abs(reference)))
+def phase_level(time, fall, vdd):
+    # high from the cycle start until fall, with 2 ns edges
+    if time < EDGE_S:
+        return vdd * time / EDGE_S
+    if time < fall:
+        return vdd
+    if time < fall + EDGE_S:
+        return vdd * (1 - (time - fall) / EDGE_S)
+    return 0.0
 
 
-def output_time(levels, tau):
-    # The target follows the 2 ns edge of the release, which scales the
-    # exponential that follows by (tau / edge) * (exp(edge / tau) - 1).
-    before, after = levels
-    start = abs(before - after) * tau / EDGE_S * math.expm1(EDGE_S / tau)
-    final = start * math.exp(-PHASE_S / tau)
-    reference = after + math.copysign(final, before - after)
-    return tau * math.log(start / (final + BAND * abs(reference)))
-
-
-def settle_times(deck):
-    hit, cin, input_tau, tau1, o1p, o1n, tau2, o2p, o2n = SETTLE_STAND_INS[deck]
+def stand_in_outputs(p):
     return {
-        "rst": input_time(hit, cin, input_tau),
-        "o1p": output_time(o1p, tau1), "o1n": output_time(o1n, tau1),
-        "o2p": output_time(o2p, tau2), "o2n": output_time(o2n, tau2),
+        "o1p": (p["level1p"], p["gain1p"], p["tau1p"], p["eq1_on"]),
+        "o1n": (p["level1n"], p["gain1n"], p["tau1n"], p["eq1_on"]),
+        "o2p": (p["level2p"], 0.0, p["tau2"], p["eq2_on"]),
+        "o2n": (p["level2n"], 0.0, p["tau2"], p["eq2_on"]),
     }
+
+
+def integrate(deck, hit):
+    p = settings(deck)
+    vdd = p["vdd"]
+    outputs = stand_in_outputs(p)
+    clamp = lambda value: max(0.0, min(vdd, value))
+    vin = VRESET + (FULL_SCALE_E * QE / p["cin"] if hit else 0.0)
+    state = {name: clamp(level + gain * (vin - VRESET))
+             for name, (level, gain, _, _) in outputs.items()}
+    traces = {name: [] for name in ["in", *outputs]}
+    per_point = round(STEP_S / MODEL_STEP_S)
+    for index in range(round(MODEL_STOP_S / MODEL_STEP_S) + 1):
+        if index % per_point == 0:
+            traces["in"].append(vin)
+            for name in outputs:
+                traces[name].append(state[name])
+        time = (index + 0.5) * MODEL_STEP_S
+        rate = phase_level(time, RELEASE_RST_S, vdd) / vdd / p["input_tau"]
+        vin = VRESET + (vin - VRESET) * math.exp(-rate * MODEL_STEP_S)
+        eq = phase_level(time, RELEASE_EQ_S, vdd)
+        for name, (level, gain, tau, eq_on) in outputs.items():
+            target = (1 - eq_on * eq / vdd) * clamp(level + gain * (vin - VRESET))
+            state[name] = target + (state[name] - target) * math.exp(-MODEL_STEP_S / tau)
+    return traces
+
+
+def last_outside(trace, reference):
+    late = 0.0
+    for index, (value, wanted) in enumerate(zip(trace, reference)):
+        if abs(value - wanted) > BAND * abs(wanted):
+            late = index * STEP_S
+    return late
+
+
+@functools.lru_cache(maxsize=None)
+def settle_model(deck):
+    # times against the empty cycle, the long phases and both, for each node
+    p = settings(deck)
+    after_hit, after_empty = integrate(deck, True), integrate(deck, False)
+    levels = {name: values[0] for name, values in stand_in_outputs(p).items()}
+    levels["in"] = VRESET
+    times = {}
+    for name, trace in after_hit.items():
+        held = name != "in" and (p["eq1_on"] if name.startswith("o1") else p["eq2_on"])
+        settled = [0.0 if held and index * STEP_S < RELEASE_EQ_S else levels[name]
+                   for index in range(len(trace))]
+        early = last_outside(trace, after_empty[name])
+        long = last_outside(trace, settled)
+        times[name] = {"early": early, "long": long, "both": max(early, long)}
+    return times
 
 
 # ------------------------------------------------------------------------------
@@ -112,83 +154,109 @@ class StandInChecks:
 
 class TestSettle(StandInChecks, unittest.TestCase):
 
-    DECKS = list(SETTLE_STAND_INS)
+    KNOWN = ["settle_o1p_slower.sp", "settle_o1n_slower.sp", "settle_memory.sp"]
 
     def assert_time(self, run, name, expected_s):
-        # A phase time is the last time point outside the band, so it reads up
-        # to one 2 ns step early.
-        measured_s = run.value(name) * 1e-6
-        self.assertGreater(measured_s, expected_s - STEP_S - 0.5e-9, f"{run.deck} {name}")
-        self.assertLess(measured_s, expected_s + 0.5e-9, f"{run.deck} {name}")
+        measured_s = run.value(f"settle_{name}_us") * 1e-6
+        self.assertLessEqual(abs(measured_s - expected_s), STEP_S + 0.5e-9,
+                             f"{run.deck} {name}: {measured_s} against {expected_s}")
 
     def test_runs_clean(self):
-        for deck in self.DECKS:
+        for deck in self.KNOWN + ["settle_drift.sp"]:
             with self.subTest(deck=deck):
                 self.assert_clean(run_deck(deck))
 
-    def test_reset_time_constants(self):
-        for deck in self.DECKS:
-            with self.subTest(deck=deck):
-                run = run_deck(deck)
-                tau1, tau2 = SETTLE_STAND_INS[deck][3], SETTLE_STAND_INS[deck][6]
-                self.assertLess(abs(run.value("tau1_ns") / (tau1 * 1e9) - 1), TAU_TOLERANCE)
-                self.assertLess(abs(run.value("tau2_ns") / (tau2 * 1e9) - 1), TAU_TOLERANCE)
+    def test_node_times(self):
+        for deck in self.KNOWN:
+            run = run_deck(deck)
+            for name, times in settle_model(deck).items():
+                with self.subTest(deck=deck, name=name):
+                    self.assert_time(run, name, times["both"])
 
-    def test_input_reset(self):
-        for deck in self.DECKS:
-            with self.subTest(deck=deck):
-                run = run_deck(deck)
-                self.assert_time(run, "rst_us", settle_times(deck)["rst"])
+    def test_quiet_nodes(self):
+        # ibias and vbp are fixed sources and stage 2 settles before oos2.
+        for deck in self.KNOWN:
+            run = run_deck(deck)
+            for name in ("ibias", "vbp", "lp", "ln"):
+                with self.subTest(deck=deck, name=name):
+                    self.assertEqual(run.value(f"settle_{name}_us"), 0.0)
 
-    def check_later_output(self, deck, name, positive, negative, slower):
+    def check_slowest(self, deck, slower, faster):
         # case strength
-        # The two outputs must differ by well over a step, and the named one
-        # must be the slower, so that taking the wrong one is caught.
-        times = settle_times(deck)
-        self.assertGreater(times[slower] - min(times[positive], times[negative]),
-                           10 * STEP_S, "the case no longer makes the named output slower")
+        times = settle_model(deck)
+        self.assertGreater(times[slower]["both"] - times[faster]["both"], 10 * STEP_S)
+        run = run_deck(deck)
+        self.assertEqual(run.value("settle_us"), run.value(f"settle_{slower}_us"))
+        self.assert_time(run, slower, times[slower]["both"])
 
-        self.assert_time(run_deck(deck), name, times[slower])
+    def test_slowest_node_o1p(self):
+        self.check_slowest("settle_o1p_slower.sp", "o1p", "o1n")
 
-    def test_stage_one_p_slower(self):
-        for deck in ("settle_p_slower.sp", "settle_p_slower_flipped.sp"):
-            with self.subTest(deck=deck):
-                self.check_later_output(deck, "oos1_us", "o1p", "o1n", slower="o1p")
+    def test_slowest_node_o1n(self):
+        self.check_slowest("settle_o1n_slower.sp", "o1n", "o1p")
 
-    def test_stage_one_n_slower(self):
-        for deck in ("settle_n_slower.sp", "settle_n_slower_flipped.sp"):
-            with self.subTest(deck=deck):
-                self.check_later_output(deck, "oos1_us", "o1p", "o1n", slower="o1n")
-
-    def test_stage_two_p_slower(self):
-        for deck in ("settle_p_slower.sp", "settle_p_slower_flipped.sp"):
-            with self.subTest(deck=deck):
-                self.check_later_output(deck, "oos2_us", "o2p", "o2n", slower="o2p")
-
-    def test_stage_two_n_slower(self):
-        for deck in ("settle_n_slower.sp", "settle_n_slower_flipped.sp"):
-            with self.subTest(deck=deck):
-                self.check_later_output(deck, "oos2_us", "o2p", "o2n", slower="o2n")
-
-    def test_settle_sum(self):
-        for deck in self.DECKS:
+    def test_settle_is_the_slowest_node(self):
+        names = ["in", "ibias", "vbp", "o1p", "o1n", "o2p", "o2n", "lp", "ln"]
+        for deck in self.KNOWN + ["settle_stage2_slow.sp"]:
             with self.subTest(deck=deck):
                 run = run_deck(deck)
-                times = settle_times(deck)
-                expected_s = (times["rst"] + max(times["o1p"], times["o1n"])
-                              + max(times["o2p"], times["o2n"]))
-                parts_us = run.value("rst_us") + run.value("oos1_us") + run.value("oos2_us")
-                self.assertAlmostEqual(run.value("settle_us"), parts_us, delta=1e-5)
-                self.assertGreater(run.value("settle_us") * 1e-6, expected_s - 3 * STEP_S - 1e-9)
-                self.assertLess(run.value("settle_us") * 1e-6, expected_s + 1e-9)
+                slowest = max(run.value(f"settle_{name}_us") for name in names)
+                self.assertEqual(run.value("settle_us"), slowest)
+
+    def test_either_reference(self):
+        # case strength
+        # On o1p the hit outlasts the recovery from the eq tick, so the empty
+        # cycle sees it longer, and on o1n the long phases do. A bench that
+        # took one reference alone would miss one of them by over 10 steps.
+        times = settle_model("settle_memory.sp")
+        self.assertGreater(times["o1p"]["early"] - times["o1p"]["long"], 10 * STEP_S)
+        self.assertGreater(times["o1n"]["long"] - times["o1n"]["early"], 10 * STEP_S)
+        run = run_deck("settle_memory.sp")
+        self.assert_time(run, "o1p", times["o1p"]["both"])
+        self.assert_time(run, "o1n", times["o1n"]["both"])
+
+    def test_input_drift_is_not_settling(self):
+        # case strength
+        # Over the 5.3 us that the long phases add, 1 mV/us moves the input
+        # by ten times its band, so a raw comparison would count it.
+        drift = settings("settle_drift.sp")["drift"]
+        self.assertGreater(drift * EXTRA_S, 10 * BAND * VRESET)
+        self.assertEqual(settings("settle_memory.sp")["drift"], 0)
+
+        # The drift has run for a whole cycle when the reset closes, so the
+        # input starts up to 2.5 ns further away.
+        still, drifting = run_deck("settle_memory.sp"), run_deck("settle_drift.sp")
+        self.assertLessEqual(abs(drifting.value("settle_us") - still.value("settle_us")),
+                             STEP_S * 1e6 + 1e-6)
+        for name in ("in", "o1p", "o1n", "o2p", "o2n", "lp", "ln"):
+            with self.subTest(name=name):
+                self.assertLessEqual(abs(drifting.value(f"settle_{name}_us")
+                                         - still.value(f"settle_{name}_us")),
+                                     2 * STEP_S * 1e6 + 1e-6)
+
+    def check_stored_error(self, deck, stage_output):
+        # The unsettled stage is stored at the oos2 release, so the latch
+        # inputs differ from the long phases up to the strobe.
+        run = run_deck(deck)
+        self.assertGreater(run.value(f"settle_{stage_output}_us"), 1.0)
+        for name in ("lp", "ln", ""):
+            with self.subTest(name=name):
+                figure = f"settle_{name}_us" if name else "settle_us"
+                self.assertAlmostEqual(run.value(figure), STROBE_US, delta=STEP_S * 1e6)
+
+    def test_stage_two_slower_than_its_phase(self):
+        self.check_stored_error("settle_stage2_slow.sp", "o2p")
+
+    def test_stage_one_unsettled_at_oos2(self):
+        self.check_stored_error("settle_cl1_slow.sp", "o1p")
 
     def test_no_full_scale_hit(self):
-        # The input never leaves the band, so there is no reset time to find.
         self.assert_failed(run_deck("settle_no_hit.sp"), "settle_us")
 
-    def test_missing_stage_output(self):
-        # Only the probe holds o2n, at 0 V, where the band is empty.
-        self.assert_failed(run_deck("settle_no_o2n.sp"), "settle_us")
+    def test_missing_latch_input(self):
+        run = run_deck("settle_no_lp.sp")
+        self.assert_failed(run, "settle_us")
+        self.assert_failed(run, "settle_lp_us")
 
 
 # ------------------------------------------------------------------------------

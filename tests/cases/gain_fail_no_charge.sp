@@ -19,6 +19,9 @@
 .param cp3          = 10f
 .param clatch       = 40f
 .param latch_miller = 0
+.param cmiller      = 1e-21
+.param tail1        = 0.2
+.param tail2        = 0.2
 
 .include standin_chain.spice
 

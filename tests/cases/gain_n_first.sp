@@ -19,6 +19,9 @@
 .param cp3          = 30f
 .param clatch       = 20f
 .param latch_miller = 2
+.param cmiller      = 1e-21
+.param tail1        = 0.24
+.param tail2        = 0.16
 
 .include standin_chain.spice
 

@@ -20,6 +20,9 @@
 .param cp3          = 8f
 .param clatch       = 30f
 .param latch_miller = 0
+.param cmiller      = 0.8f
+.param tail1        = 0.2
+.param tail2        = 0.2
 
 .include standin_chain.spice
 

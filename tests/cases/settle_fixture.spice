@@ -1,52 +1,38 @@
 * ==============================================================================
 * settle_fixture.spice : behavioural pixel for the settle measure tests
 * ==============================================================================
-* Ideal parts stand in for the pixel, so every phase time has a closed form.
-* The input is reset through a conductance that follows rst, with the time
-* constant input_tau, and each stage output is an RC that follows a target
-* level. The deck sets vdd, cin, input_tau and sensor_on (the sign of the hit)
-* and places the outputs in its own standin_core. Behavioural sources are for
+* Ideal parts stand in for the pixel, so every node time has a closed form or
+* a short numerical one. The input is reset through a conductance that follows
+* rst with the time constant input_tau and leaks at drift (V/s). Each stage
+* output is an ideal buffer of an RC that follows its target, which eq pulls
+* to ground. The storage capacitors have the pixel's values, the switches are
+* ideal, and cinj couples the oos1 line into i2p alone. The deck sets vdd, cin,
+* input_tau, drift and sensor_on, and includes a standin_core, normally the
+* one of settle_core.spice with its stage values. Behavioural sources are for
 * tests only.
 
 .options method=gear reltol=1e-4
 
-.param qsig        = 0
-.param tsig        = 3u
-.param rout        = 100k
+.include ../../bench/settle_phases.spice
 
-* ------------------------------------------------------------------------------
-* Phases
-* ------------------------------------------------------------------------------
-* The same release times as in the settle bench.
+.param qsig   = 0
+.param tsig   = 3u
+.param rout   = 1k
 
-.param t1            = 3u
-.param t2            = 3u
-.param t3            = 3u
-.param tc            = 10u
-
-vrst_s    rst_s    0 pwl(0 {vdd} 300n {vdd} 302n 0 {tc} 0 {tc + 2n} {vdd}
-+                        {tc + t1} {vdd} {tc + t1 + 2n} 0)
-voos1_s   oos1_s   0 pwl(0 {vdd} 600n {vdd} 602n 0 {tc} 0 {tc + 2n} {vdd}
-+                        {tc + t1 + t2} {vdd} {tc + t1 + t2 + 2n} 0)
-voos2_s   oos2_s   0 pwl(0 {vdd} 1u {vdd} 1.002u 0 {tc} 0 {tc + 2n} {vdd}
-+                        {tc + t1 + t2 + t3} {vdd} {tc + t1 + t2 + t3 + 2n} 0)
-
-rrst      rst_s    rst    1k
-roos1     oos1_s   oos1   1k
-roos2     oos2_s   oos2   1k
+.model store_switch sw vt=0.6 vh=0.05 ron=100 roff=1e15
 
 * ------------------------------------------------------------------------------
 * Stand-in stage output
 * ------------------------------------------------------------------------------
-* The target moves from level_from to level_to while release is low and hold
-* is high, so the output moves only after its own release. rout and tau set
-* both the settling and the output impedance seen by the AC probes.
+* The target is level + gain * (v(inp) - v(inn)), held between the rails, and
+* eq_on = 1 pulls it to ground while eq is high.
 
-.subckt standin_output out release hold vss level_from=0.6 level_to=0.6 tau=10n
-Btarget target vss V = {level_from} + ({level_to} - {level_from})
-+                      * (1 - v(release) / {vdd}) * v(hold) / {vdd}
-rtarget target out  {rout}
-cout    out    vss  {tau / rout}
+.subckt standin_output out inp inn eq vss level=0.6 gain=0 tau=10n eq_on=1
+Btarget target vss V = (1 - {eq_on} * v(eq) / {vdd})
++                      * max(0, min({vdd}, {level} + {gain} * (v(inp) - v(inn))))
+rtarget target inner {rout}
+cinner  inner  vss   {tau / rout}
+ebuffer out    vss   inner vss 1
 .ends standin_output
 
 * ------------------------------------------------------------------------------
@@ -55,26 +41,26 @@ cout    out    vss  {tau / rout}
 * Between resets the input is held through 1 Pohm only, a time constant of
 * 100 s, so the hit charge stays on it.
 
-.subckt standin_pixel in vreset rst oos1 oos2 hit vss
-Breset  in    vreset I = v(rst) / {vdd} * (v(in) - v(vreset)) * {cin / input_tau}
+.subckt standin_pixel in vreset vcm vcml rst eq oos1 oos2 hit vss
+breset  in    vreset I = v(rst) / {vdd} * (v(in) - v(vreset)) * {cin / input_tau}
 cin     in    vss    {cin}
 rhold   in    vreset 1e15
-Bhit    hit   vss    V = {vdd} * (0.5 + 0.5 * tanh((abs(v(in) - v(vreset)) - 50m) / 5m))
-xcore   rst oos1 oos2 vss standin_core
+ileak   vss   in     {drift * cin}
+bhit    hit   vss    V = {vdd} * (0.5 + 0.5 * tanh((abs(v(in) - v(vreset)) - 50m) / 5m))
+vvbp    vbp   vss    0.75
+xcore   in vreset vcm vcml eq oos1 oos2 vss standin_core
 .ends standin_pixel
 
 * ------------------------------------------------------------------------------
-* Supplies, sensor and probes
+* Supplies, references and sensor
 * ------------------------------------------------------------------------------
 
 vsupply  vdd      0 {vdd}
 vreset_s vreset   0 0.45
+vcm_s    vcm      0 0.45
+vcml_s   vcml     0 0.6
+vibias   ibias    0 0.4
 
 isensor  0 in pulse(0 {sensor_on * qsig / 2u} {tsig} 10n 10n {2u - 10n} 1)
 
-iprobe1p 0 xdut.xcore.o1p dc 0 ac 0
-iprobe1n 0 xdut.xcore.o1n dc 0 ac 0
-iprobe2p 0 xdut.xcore.o2p dc 0 ac 0
-iprobe2n 0 xdut.xcore.o2n dc 0 ac 0
-
-xdut     in vreset rst oos1 oos2 hit 0 standin_pixel
+xdut     in vreset vcm vcml rst eq oos1 oos2 hit 0 standin_pixel

@@ -3,17 +3,28 @@
 
 .param vdd       = 1.2
 .param cin       = 100f
-.param input_tau = 50n
+.param input_tau = 40n
+.param drift     = 0
 .param sensor_on = 0
 
-.include settle_fixture.spice
+.param level1p   = 0.60
+.param gain1p    = 0
+.param tau1p     = 40n
+.param level1n   = 0.55
+.param gain1n    = 0
+.param tau1n     = 25n
+.param eq1_on    = 1
 
-.subckt standin_core rst oos1 oos2 vss
-xo1p o1p rst  oos1 vss standin_output level_from=0.60 level_to=0.80 tau=40n
-xo1n o1n rst  oos1 vss standin_output level_from=0.60 level_to=0.55 tau=40n
-xo2p o2p oos1 oos2 vss standin_output level_from=0.50 level_to=0.30 tau=25n
-xo2n o2n oos1 oos2 vss standin_output level_from=0.50 level_to=0.55 tau=25n
-.ends standin_core
+.param level2p   = 0.50
+.param gain2p    = 2
+.param level2n   = 0.55
+.param gain2n    = -2
+.param tau2      = 20n
+.param eq2_on    = 1
+.param cinj      = 1e-21
+
+.include settle_fixture.spice
+.include settle_core.spice
 
 .include ../../bench/settle_measure.spice
 .end

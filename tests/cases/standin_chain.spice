@@ -7,8 +7,9 @@
 * and coupled to the next through a capacitive divider, so every figure has a
 * closed form. The only noise source is rnoise in the threshold line. The deck
 * sets vdd, ranchor, drift, rnoise, the stage values gain, split, offset and
-* pole, the divider capacitances cc1, cp2, cc2 and cp3, and the latch load
-* clatch and latch_miller. Behavioural sources are for tests only.
+* pole, the input Miller load cmiller, the tail levels tail1 and tail2, the
+* divider capacitances cc1, cp2, cc2 and cp3, and the latch load clatch and
+* latch_miller. Behavioural sources are for tests only.
 
 .options method=gear reltol=1e-4
 
@@ -30,7 +31,15 @@
 
 .model latch_switch sw vt=0.5 vh=0.05 ron=1 roff=1e15
 
+* Each stage holds its tail node in a subcircuit of the pixel's name, at the
+* deck's tail1 or tail2.
+.subckt standin_tail vss level=0.2
+vtail  tail  vss  {level}
+.ends standin_tail
+
 .subckt standin_core in vthr strobe vcm vcml vss
+xstage1 vss standin_tail level={tail1}
+xstage2 vss standin_tail level={tail2}
 
 * stage 1
 Bd1p   d1p   vss V = 0.6 + {offset1 / 2} + {split1 * gain1} * (v(in) - v(vthr))
@@ -39,6 +48,12 @@ Rp1p   d1p   o1p {rpole} noisy=0
 Rp1n   d1n   o1n {rpole} noisy=0
 Cp1p   o1p   vss {1 / (two_pi * rpole * pole1)}
 Cp1n   o1n   vss {1 / (two_pi * rpole * pole1)}
+
+* input Miller load
+* cmiller joins the input to a node at -9 times the input, so a charge on the
+* input sees cdet + 10 cmiller while the threshold line sees cdet alone.
+Emill  miller vss in vss -9
+Cmill  in    miller {cmiller}
 
 * stage-2 input divider
 Cc1p   o1p   i2p  {cc1}
@@ -103,6 +118,7 @@ iprobe   0 in pwl(0 0 2u 0 {2u + 2n} {qprobe*qe/tprobe} {2u + tprobe} {qprobe*qe
 
 xdut     in vthr strobe vcm vcml 0 standin_pixel
 
-* node capacitance probes of noise.sp
+* input and storage node probes of noise.sp
+iprobe1  0 in             dc 0 ac 0
 iprobe2  0 xdut.xcore.i2p dc 0 ac 0
 iprobe3  0 xdut.xcore.lp  dc 0 ac 0

@@ -84,3 +84,6 @@ cdet     in 0 50f
 isensor  0 in pulse(0 {sensor_on * qsig / 2u} {tsig} 10n 10n {2u - 10n} 1)
 
 xdut     in vreset vthr vtest strobe vdd 0 standin_pixel
+
+* hit output for the bisection, high when dp ends above dn
+bhit     hit 0 V = {vdd} * (0.5 + 0.5 * tanh((v(xdut.xcore.xlatch.dp) - v(xdut.xcore.xlatch.dn)) / 10m))

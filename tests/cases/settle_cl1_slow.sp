@@ -1,0 +1,30 @@
+* settle_cl1_slow.sp : stand-in whose stage 1 has not settled by the oos2 release
+* ==============================================================================
+
+.param vdd       = 1.2
+.param cin       = 100f
+.param input_tau = 40n
+.param drift     = 0
+.param sensor_on = 1
+
+.param level1p   = 0.60
+.param gain1p    = 0
+.param tau1p     = 200n
+.param level1n   = 0.50
+.param gain1n    = 0
+.param tau1n     = 200n
+.param eq1_on    = 1
+
+.param level2p   = 0.50
+.param gain2p    = 4
+.param level2n   = 0.55
+.param gain2n    = -4
+.param tau2      = 20n
+.param eq2_on    = 1
+.param cinj      = 1e-21
+
+.include settle_fixture.spice
+.include settle_core.spice
+
+.include ../../bench/settle_measure.spice
+.end

@@ -1,0 +1,33 @@
+* settle_stage2_slow.sp : stand-in whose stage 2 needs 0.6 us in the 0.4 us phase
+* ==============================================================================
+
+* The oos1 release puts about 0.1 V on i2p, and stage 2 settles the 0.2 V
+* step of o2p with 100 ns.
+
+.param vdd       = 1.2
+.param cin       = 100f
+.param input_tau = 40n
+.param drift     = 0
+.param sensor_on = 1
+
+.param level1p   = 0.60
+.param gain1p    = 0
+.param tau1p     = 25n
+.param level1n   = 0.55
+.param gain1n    = 0
+.param tau1n     = 25n
+.param eq1_on    = 1
+
+.param level2p   = 0.50
+.param gain2p    = 2
+.param level2n   = 0.55
+.param gain2n    = -2
+.param tau2      = 100n
+.param eq2_on    = 0
+.param cinj      = 44f
+
+.include settle_fixture.spice
+.include settle_core.spice
+
+.include ../../bench/settle_measure.spice
+.end
