@@ -5,8 +5,11 @@
 * sensor charge qsig. Each node of the cycle after a 100 ke hit is compared on
 * a 2 ns grid with the same cycle after an empty one, and with a cycle whose
 * four reset phases last 3 us each. A node's time is the last grid point,
-* counted from the cycle start and up to the strobe, where it lies outside
-* 0.1 % of either reference.
+* counted from the cycle start, where it lies outside 0.1 % of either
+* reference. The input, the bias lines and the stage outputs are compared up
+* to the oos2 release, and the latch inputs from there up to the strobe,
+* because a state that differs but holds still at oos2 is stored on Cc2 and
+* cancelled, and whatever still moves after it reaches lp and ln.
 
 .control
 
@@ -156,7 +159,11 @@ while n le 9
 
   let miss_early = abs(trace - early) - band * abs(early)
   let miss_long  = abs(trace - reference_long) - band * abs(reference_long)
-  let outside    = ((miss_early gt 0) + (miss_long gt 0)) gt 0
+  let compared   = (offset le real_start[4])
+  if n gt 7
+    let compared = (offset ge real_start[4])
+  end
+  let outside    = (((miss_early gt 0) + (miss_long gt 0)) gt 0) * compared
   let late       = vecmax(outside * offset)
   let settle_{$label}_us = late * 1e6
   let count      = count + (late ge 0)

@@ -10,10 +10,10 @@
 .subckt garpix_bias ibias vreset vbp vdd vss
 
 * reference diode
-Xref    ibias  ibias  vss    vss  sg13_lv_nmos w=4u   l=2u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit of the stage tails
+Xref    ibias  ibias  vss    vss  sg13_lv_nmos w=4u   l=4u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit of the stage tails
 
 * replica tail
-Xrtail  rtail  ibias  vss    vss  sg13_lv_nmos w=4u   l=2u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit of the stage tails
+Xrtail  rtail  ibias  vss    vss  sg13_lv_nmos w=4u   l=4u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit of the stage tails
 Xrin    vbp    vreset rtail  vss  sg13_lv_nmos w=0.6u l=0.8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ one stage-1 pair finger at its own current, so rtail sits at the tail level
 
 * bleeder reference

@@ -10,29 +10,27 @@
 * Stage 1
 * ------------------------------------------------------------------------------
 
-Xstage1 in   vthr o1p  o1n  vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=4 wload=1u
+Xstage1 in   vthr o1p  o1n  vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u
 
-* band limit
-* CL1 is differential, so it sets the integration pole without loading the
-* common mode. The two halves are anti-parallel to keep the outputs symmetric.
-Xcl1a   o1p  o1n  cap_cmim w=2.53u l=2.53u   $ with Xcl1b, integration pole near 4.2 MHz, Cc1 is then in series with stage 2
-Xcl1b   o1n  o1p  cap_cmim w=2.53u l=2.53u   $ matches Xcl1a
+* The band limit of the integration configuration is the gate capacitance of
+* the diode loads, about 50 fF on each output, which puts the stage-1 pole near
+* 5 MHz once Cc1 floats. A separate CL1 only slowed the reset settling.
 
 * clamp and equalizer
 * A hit drives one output to vdd, where only a quarter of the branch current
 * pulls it back. The clamp diodes hold the two outputs within about 0.3 V of
 * each other, and with the loads sharing the fixed remainder of the tail current
-* the common mode then stays within about 80 mV of its balanced level. The eq
+* the common mode then stays within about 50 mV of its balanced level. The eq
 * switch removes the difference, so no output is pulled to a rail.
 Xeq1    o1p  eqa  o1n  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.3 pF shorted in a few ns, the lower output is always its source
-Xclp1   o1p  o1p  o1n  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.75 uA near 0.3 V, a few nA/V at balance
+Xclp1   o1p  o1p  o1n  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ carries the 0.75 uA of a saturated branch near 0.3 V and is off at balance
 Xcln1   o1n  o1n  o1p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches Xclp1
 
 * ------------------------------------------------------------------------------
 * Stage-1 offset storage
 * ------------------------------------------------------------------------------
 
-Xcc1p   i2p  o1p  cap_cmim w=11.49u l=11.49u  $ 200 fF against about 20 fF of stage-2 Miller input, division near 0.89
+Xcc1p   i2p  o1p  cap_cmim w=11.49u l=11.49u  $ 200 fF against about 17 fF of stage-2 input, division near 0.92
 Xcc1n   i2n  o1n  cap_cmim w=11.49u l=11.49u  $ matches Xcc1p
 
 Xs1pn   i2p  oos1a vcm  vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ low resistance at 1.08 V, or Cgd of stage 2 makes an inductive output
@@ -44,7 +42,7 @@ Xs1np   i2n  oos1b vcm  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p p
 * Stage 2
 * ------------------------------------------------------------------------------
 
-Xstage2 i2p  i2n  o2p  o2n  vbn vbp vdd vss preamp_stage ntail=6 nbleed=9 npair=3 wload=0.75u
+Xstage2 i2p  i2n  o2p  o2n  vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=3 wload=0.7u lload=14u
 
 Xcl2p   o2p  vss  cap_cmim w=3.60u l=3.60u   $ 20 fF, keeps the latch charge sharing near 0.6 without slowing the reset much more
 Xcl2n   o2n  vss  cap_cmim w=3.60u l=3.60u   $ matches Xcl2p

@@ -7,7 +7,7 @@
 * on each side of the pair. The bleeder units follow the
 * replica tail, so they carry 3/4 of the real branch current.
 
-.subckt preamp_stage inp inn outp outn vbn vbp vdd vss ntail=8 nbleed=12 npair=4 wload=1u
+.subckt preamp_stage inp inn outp outn vbn vbp vdd vss ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u
 
 * input pair
 Xinp   outn inp  tail vss sg13_lv_nmos w={npair*0.6u} l=0.8u ng={npair}
@@ -18,8 +18,8 @@ Xinn   outp inn  tail vss sg13_lv_nmos w={npair*0.6u} l=0.8u ng={npair}
 +      ps={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ matches Xinp
 
 * diode loads
-Xloadn outn outn vdd  vdd sg13_lv_pmos w={wload} l=20u ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ gm/Id near 6 at a quarter of the branch current, 1 um wide at 0.25 uA to avoid the narrow-width rise of VSG
-Xloadp outp outp vdd  vdd sg13_lv_pmos w={wload} l=20u ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ matches Xloadn
+Xloadn outn outn vdd  vdd sg13_lv_pmos w={wload} l={lload} ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ gm/Id near 6 at a quarter of the branch current, 0.7 um wide to stay clear of the narrow-width rise of VSG, short enough for a 0.12 us reset time constant
+Xloadp outp outp vdd  vdd sg13_lv_pmos w={wload} l={lload} ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ matches Xloadn
 
 * bleeders
 Xbldn  outn vbp  vdd  vdd sg13_lv_pmos w={nbleed*0.15u} l=4u ng={nbleed}
@@ -30,8 +30,8 @@ Xbldp  outp vbp  vdd  vdd sg13_lv_pmos w={nbleed*0.15u} l=4u ng={nbleed}
 +      ps={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)} pd={2*(0.15u*((nbleed-1)/2+1)+0.34u+(nbleed-1)/2*0.38u)}  $ matches Xbldn
 
 * tail
-Xtail  tail vbn  vss  vss sg13_lv_nmos w={ntail*4u} l=2u ng={ntail}
+Xtail  tail vbn  vss  vss sg13_lv_nmos w={ntail*4u} l=4u ng={ntail}
 +      as={4u*(0.34u+(ntail-1)/2*0.38u)} ad={4u*(0.34u+(ntail-1)/2*0.38u)}
-+      ps={2*(4u*((ntail-1)/2+1)+0.34u+(ntail-1)/2*0.38u)} pd={2*(4u*((ntail-1)/2+1)+0.34u+(ntail-1)/2*0.38u)}  $ units of garpix_bias, W/L of 2 for a low Vdsat at ss and 0 C, small area so the ibias line recovers from a hit's kick
++      ps={2*(4u*((ntail-1)/2+1)+0.34u+(ntail-1)/2*0.38u)} pd={2*(4u*((ntail-1)/2+1)+0.34u+(ntail-1)/2*0.38u)}  $ units of garpix_bias, L of 4 um so a common-mode step at the inputs stays off the outputs
 
 .ends preamp_stage

@@ -235,10 +235,11 @@ class TestSettle(StandInChecks, unittest.TestCase):
                                      2 * STEP_S * 1e6 + 1e-6)
 
     def check_stored_error(self, deck, stage_output):
-        # The unsettled stage is stored at the oos2 release, so the latch
-        # inputs differ from the long phases up to the strobe.
+        # The unsettled stage is still outside its band at the oos2 release,
+        # where its comparison ends, and the latch inputs then differ from the
+        # long phases up to the strobe.
         run = run_deck(deck)
-        self.assertGreater(run.value(f"settle_{stage_output}_us"), 1.0)
+        self.assertAlmostEqual(run.value(f"settle_{stage_output}_us"), 1.0, delta=STEP_S * 1e6 + 1e-6)
         for name in ("lp", "ln", ""):
             with self.subTest(name=name):
                 figure = f"settle_{name}_us" if name else "settle_us"
