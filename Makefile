@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/garpix_seq.sv
 COSIM    := rtl/garpix_seq_cosim.sv
 
-.PHONY: all rtl function test signoff spread-check crossings storage-range clean
+.PHONY: all rtl function test signoff spread-check crossings storage-range headroom clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pixel with the sequencer at one corner
@@ -84,6 +84,15 @@ storage-range: rtl
 	$(SIGNOFF) sim bench/records.toml storage_range --corner ss_high_cold --samples 300 -j 3 \
 	  --out build/sim/storage_range > build/storage_range.log
 	@grep "^row" build/storage_range.log
+
+# Lower-side pair VDS at storage on 30 mismatch samples at the low-supply hot
+# corners.
+
+headroom: rtl
+	@mkdir -p build
+	$(SIGNOFF) sim bench/records.toml headroom --corner ff_hot_low,ss_hot_low -j 3 \
+	  --out build/sim/headroom > build/headroom.log
+	@grep "^row" build/headroom.log
 
 clean:
 	rm -rf build

@@ -6,8 +6,8 @@
 garpix Design Failures
 ========================
 
-Each entry below is a failure met while the first-cut pixel was built, with
-its cause and the fix now in the design, or its status where it is still open.
+Each entry below is a failure met while the pixel was built, with its cause
+and the fix now in the design, or its status where it is still open.
 The figures of sections 1.1 to 1.8 come from plain ngspice runs of each block
 on its own, at the corner named, made on 2026-12-21 while the block was
 designed. Their decks were scratch files and are not kept. The figures of
@@ -66,15 +66,18 @@ In the reset configuration the 0.3 um oos1 transmission gates at 1.08 V, with
 the Cgd of the stage-2 pair, made the stage-2 output inductive, with a 25 %
 impedance peak near 1 MHz. The oos1 gates are 1 um wide.
 
-1.7 Tail current against the reference (open)
----------------------------------------------
+1.7 Tail current against the reference
+--------------------------------------
 
 The tail's drain sits at vreset less the pair's VGS, while the reference diode
-sits at vbn, and the two move apart over the corners. The tail current is
-10 % low at ss_cold and 10 % high at ff_hot, which moves the diode-load current
-by about 40 %. Tails of L = 4 um reduce this in part. A replica of the tail node
-in garpix_bias would need a vreset pin on the bias block, which is left for the
-corner work.
+sat at vbn, and the two moved apart over the corners. The tail current was
+10 % low at ss_cold and 10 % high at ff_hot, which moved the diode-load current
+by about 40 %, and at 1.08 V and 70 C the load VSG rose to 0.78 V and left the
+stage-1 pair 76 to 116 mV of VDS. garpix_bias now holds a replica tail unit
+whose drain is set by one stage-1 pair finger gated at vreset, and the bleeder
+reference diode carries that replica's current, so the bleeders carry 3/4 of
+the real branch current at every corner. The bias has no loop and no second
+stable state. The ibias line is the tail gate line itself.
 
 1.8 Gate leakage of the input pair (open)
 -----------------------------------------
@@ -91,13 +94,125 @@ scales with gate area, so it trades against the pair offset.
 ------------------------------------------
 
 After a 100 ke hit the stage-1 outputs start the reset far from their balance
-point. In the reset configuration they drive Cc1 (200 fF) with a differential
-time constant of about 120 ns and a slower common mode, so reaching 0.1 % of
-their value takes about 1.7 us, against the 0.6 us that the plan gives the
-chain up to the oos1 release. Stage 2 has a reset time constant of 69 to 82 ns
-against the 55 ns aimed for, and at ff_hot the input leakage drift of section
-1.8 adds 1.6 us to the last phase. The settle row stays open with these
-figures.
+point, and in the first cut they took about 1.7 us to reach 0.1 % of their
+value. The settle bench now compares every node at the sequencer's own ticks
+with a cycle after an empty one and with a cycle whose reset phases last 3 us
+(section 2.12). The attempts, each run with `signoff sim signoff/garpix.toml
+settle --corner tt` on 2026-12-21, are listed below.
+
+1. An eq tick that pulled every stage output to ground (commit a0dad72). The
+   common mode then rose back with the diode loads' own time constant of about
+   180 ns, so at the rst release the stage-1 outputs were still 0.2 V from
+   balance. Through the pair's Cgd they moved the floating input by 2.9 mV,
+   the tails fell to ground and kicked the vbp line by 20 mV. Replaced by the
+   clamp and equalizer of section 1.11.
+2. Output clamps with a differential eq switch, and tail units of 4/2 um
+   (commit e5d2f33). The outputs no longer reach a rail, but the vbp line
+   recovered from the kick of the hit with a time constant of about 160 ns,
+   and the latch inputs kept 2.3 mV of the hit at the strobe. settle_us read
+   9.8 us.
+3. Bleeders and their reference at L = 4 um (commit a88c94a), tail units of
+   4/4 um, loads of 0.7/14 um without CL1, and stage 2 at 2 uA (commit
+   b66e252). The memory of the hit on the latch inputs falls to 0.25 mV and the
+   stage outputs are inside their band at the oos2 release. settle_us reads
+   0.998 us at ff_hot_low and ss_hot_low and 9.8 us at tt, ss_cold and ff_hot
+   (`signoff run signoff/garpix.toml` at commit b66e252).
+
+The latch inputs that still miss at tt, ss_cold and ff_hot differ from the
+3 us reference by 0.6 to 1.2 mV in common mode only, against a band of 0.55 to
+0.66 mV. lp - ln agrees with the 3 us reference within 0.02 mV and with the
+empty-cycle reference within 0.2 mV (about 1 e). The
+cause is the threshold step at tick 11. Stage 1 is still settling from the rst
+kick (about 20 mV at its output) between ticks 6 and 10, so stage 2 stores an
+imbalance about 10 mV away from the 3 us cycle's, and the square-law loads turn
+the step response at that operating point into a different common mode. A
+stage-1 time constant near 50 ns would be needed to settle that kick before
+tick 6, against about 130 ns at these currents. The row stays open with
+these figures.
+
+1.10 Pair headroom at 1.08 V and 70 C
+-------------------------------------
+
+With the replica bias and loads of 0.7/14 um (their VSG is lower than the
+first cut's 0.3/12 um, whose narrow width raised it by about 0.1 V), the pair
+VDS at storage is 0.22 to 0.26 V at the 1.08 V, 70 C gain points without
+mismatch. `make headroom` (30 mismatch samples at ff_hot_low and ss_hot_low,
+run on 2026-12-21 at commit 73195e1 with bench/headroom.sp) gave the figures
+below for the lower side of each pair, with mean and standard deviation taken
+from the 30 run logs of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Corner
+     - Mean
+     - Sigma
+     - Least sample
+     - Mean less 3 sigma
+   * - stage 1
+     - ff_hot_low
+     - 0.212 V
+     - 16 mV
+     - 0.170 V
+     - 0.165 V
+   * - stage 1
+     - ss_hot_low
+     - 0.214 V
+     - 16 mV
+     - 0.173 V
+     - 0.165 V
+   * - stage 2
+     - ff_hot_low
+     - 0.228 V
+     - 20 mV
+     - 0.192 V
+     - 0.168 V
+   * - stage 2
+     - ss_hot_low
+     - 0.228 V
+     - 21 mV
+     - 0.192 V
+     - 0.165 V
+
+The 6 UT aimed for (0.177 V at 70 C) with a three-sigma offset is missed by
+about 10 mV, and 3 of the 60 stage-1 samples fall below it. The budget is set
+by the input levels, which are fixed references: the pair VGS moves by 130 mV
+from ss at 0 C to ff at 70 C, and the tail already sits at its 0.10 V
+saturation voltage at ss_cold, so vreset and vcm cannot move down. Lower-VSG
+loads cost gain (in a plain ngspice run of stage 1 alone at ss, 1.08 V, 70 C,
+not kept, a 1/24 um load gave 33 mV less VDS than 1/20 um for 2 % more gain).
+Gain is held instead (A12 of at least 58.5 at the 20 gain points), and the
+spread row, whose samples carry these offsets, is met.
+
+1.11 Clamp and equalizer
+------------------------
+
+A hit drives one output of each stage to vdd, where only a quarter of the
+branch current pulls it back. Two anti-parallel NMOS diodes (1/0.5 um) between
+the outputs of each stage now hold them within about 0.3 V of each other, and
+the eq switch shorts them for the first tick. With the loads sharing the fixed
+remainder of the tail current, the common mode after a hit stays within about
+50 mV of balance, and no node is pulled to a rail.
+
+1.12 Gain at 1.08 V and 70 C
+----------------------------
+
+With the replica bias and the 2 um2 latch pair, A12 was 52.9 at tt, 70 C,
+1.08 V, because the latch pair at the strobe divided Cc2 down to 0.80. The latch
+pair is 1/1 um (div2 0.87 to 0.90), the stage-2 pair has three 0.6 um fingers
+(div1 0.91 to 0.93) and its load runs at the stage-1 current density, which
+gives A12 of 58.5 at ff, 70 C, 1.08 V, against the 50 of the gain row and the
+60 aimed for. The smaller latch pair raises the spread to 33 to 45 e.
+
+1.13 Common mode of the reset step at the stage-2 outputs
+---------------------------------------------------------
+
+With tail units of 4/2 um the stage-2 outputs kept 0.8 mV of the hit at the
+strobe, because a common-mode step at the stage inputs passed to the outputs
+through the tails' output conductance. Tail units of 4/4 um brought this down
+to 0.1 mV. Their PSP saturation voltage is 0.104 V at ss and 0 C, against the
+0.1 V aimed for; it hardly moves with W/L at this current.
 
 2 Benches
 =========
@@ -196,3 +311,29 @@ A count bit stuck at the bridge's unknown level of 0.5 V adds the same amount
 to every count and cancels in the per-cycle decisions, so the function bench
 printed no error. Each bit is now checked at every read time, and a bit
 between 0.1 and 0.9 gives an error and no figure.
+
+2.12 Settle figure that could pass with a stored error
+-------------------------------------------------------
+
+The first-cut settle bench delayed each release until its node had settled and
+summed the phase times, so it could pass with phases that the sequencer does
+not give. It also read reset time constants from an AC run whose operating
+point had the eq switches closed. The bench now runs the sequencer's own ticks
+and compares each node with two references, the input, the bias lines and the
+stage outputs up to the oos2 release and the latch inputs from there to the
+strobe, and the AC figures are gone.
+
+2.13 Bisection without a strobe
+-------------------------------
+
+A bisection whose cycles never strobed the latch read no hit in every step and
+returned the edge of its window as a threshold. The shared search include now
+prints an error when the decisions never change within the window.
+
+2.14 Warnings of a missing vector
+---------------------------------
+
+ngspice warns that a vector "is not available or has zero length" and goes on,
+while signoff voids such a run. The measure tests now count that warning as an
+error.
+
