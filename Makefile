@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/garpix_seq.sv
 COSIM    := rtl/garpix_seq_cosim.sv
 
-.PHONY: all rtl function test signoff spread-check crossings storage-range headroom clean
+.PHONY: all rtl function test signoff layout layout-plot layout-check spread-check crossings storage-range headroom clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pixel with the sequencer at one corner
@@ -25,13 +25,34 @@ build/garpix_seq_cosim.vvp: $(RTL) $(COSIM)
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $(COSIM) $(RTL)
 
-function: rtl
+function: rtl layout
 	@mkdir -p build
 	@status=0; $(SIGNOFF) sim signoff/garpix.toml function --corner $(CORNER) --out build/sim/function > build/function.log || status=$$?; \
 	cat build/function.log; \
 	grep -q "decision_2=" build/function.log || { echo "the function bench printed no decisions"; exit 1; }; \
 	sed -n 's/.*decision_1=\([0-9.]*\), decision_2=\([0-9.]*\), decision_3=\([0-9.]*\), errors=\([0-9.]*\).*/hits counted: empty cycle \1, 1000 e cycle \2, empty cycle \3 (wrong decisions: \4)/p' build/function.log | head -n 1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+# The script reads every device size from circuit/ when it runs.
+
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS     := build/layout/garpix_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/garpix_core.py $(wildcard circuit/*.spice)
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd root=. -rd out=$@ -r layout/garpix_core.py
+
+layout-plot: $(CORE_GDS) layout/plot_layout.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd gds=$(CORE_GDS) -rd png=doc/garpix_core_layout.png -r layout/plot_layout.py
+
+layout-check: $(CORE_GDS)
+	$(SIGNOFF) run --only drc,lvs signoff/garpix_core.toml
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -41,7 +62,7 @@ test: rtl
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
 	$(MAKE) signoff
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -53,7 +74,7 @@ signoff: rtl
 # ------------------------------------------------------------------------------
 # The secant of the spread bench against an 8-step bisection on five samples.
 
-spread-check: rtl
+spread-check: rtl layout
 	$(SIGNOFF) sim signoff/garpix.toml spread spread_search --corner $(CORNER) --samples 5 --out build/sim/spread_check > build/spread_check.log
 	$(PYTHON) scripts/compare_search.py build/sim/spread_check/spec
 
@@ -62,7 +83,7 @@ spread-check: rtl
 
 CROSSINGS := ss_high_cold:1.32:0 tt_low_cold:1.08:0 ff_low_cold:1.08:0 ff_hot_low_wcs:1.08:70 ss_cold_bcs:1.08:0
 
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
@@ -79,7 +100,7 @@ crossings: rtl
 # Stage imbalance at storage against each stage's linear range, on 300
 # mismatch samples at the highest-gain point.
 
-storage-range: rtl
+storage-range: rtl layout
 	@mkdir -p build
 	$(SIGNOFF) sim bench/records.toml storage_range --corner ss_high_cold --samples 300 -j 3 \
 	  --out build/sim/storage_range > build/storage_range.log
@@ -88,7 +109,7 @@ storage-range: rtl
 # Lower-side pair VDS at storage on 30 mismatch samples at the low-supply hot
 # corners.
 
-headroom: rtl
+headroom: rtl layout
 	@mkdir -p build
 	$(SIGNOFF) sim bench/records.toml headroom --corner ff_hot_low,ss_hot_low -j 3 \
 	  --out build/sim/headroom > build/headroom.log

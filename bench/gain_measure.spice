@@ -17,7 +17,7 @@ alterparam tstrobe      = 3.5u
 alterparam strobe_width = 3u
 reset
 save in vthr xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.i2p xdut.xcore.i2n xdut.xcore.o2p xdut.xcore.o2n xdut.xcore.lp xdut.xcore.ln
-save xdut.xcore.xstage1.tail xdut.xcore.xstage2.tail
+save xdut.xcore.tail1 xdut.xcore.tail2
 tran 2n 6u
 
 let vin  = v(in) - v(vthr)
@@ -53,10 +53,10 @@ meas tran lat_3  find vlat at=5.8u
 * levels at storage
 meas tran o1p_st   find v(xdut.xcore.o1p)          at=595n
 meas tran o1n_st   find v(xdut.xcore.o1n)          at=595n
-meas tran tail1_st find v(xdut.xcore.xstage1.tail) at=595n
+meas tran tail1_st find v(xdut.xcore.tail1) at=595n
 meas tran o2p_st   find v(xdut.xcore.o2p)          at=995n
 meas tran o2n_st   find v(xdut.xcore.o2n)          at=995n
-meas tran tail2_st find v(xdut.xcore.xstage2.tail) at=995n
+meas tran tail2_st find v(xdut.xcore.tail2) at=995n
 
 let div2_off = (lat_1 - lat_0) / (o2_1 - o2_0)
 let a1       = (o1_3 - o1_2) / (in_3 - in_2)

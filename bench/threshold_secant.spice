@@ -33,8 +33,8 @@ let q_two = q_one + 20 * qe
 alterparam $search_param = $&q_one
 reset
 tran 10n 9.9u
-let common    = (v(xdut.xcore.xlatch.dn) + v(xdut.xcore.xlatch.dp)) / (2 * v(vdd))
-let imbalance = v(xdut.xcore.xlatch.dp) - v(xdut.xcore.xlatch.dn)
+let common    = (v(xdut.xcore.dn) + v(xdut.xcore.dp)) / (2 * v(vdd))
+let imbalance = v(xdut.xcore.dp) - v(xdut.xcore.dn)
 let size      = abs(imbalance)
 meas tran start_one when common=0.55 fall=1 from=9.79u
 meas tran low_one   when size=0.1 rise=last from=9.79u
@@ -49,8 +49,8 @@ setplot const
 alterparam $search_param = $&q_two
 reset
 tran 10n 9.9u
-let common    = (v(xdut.xcore.xlatch.dn) + v(xdut.xcore.xlatch.dp)) / (2 * v(vdd))
-let imbalance = v(xdut.xcore.xlatch.dp) - v(xdut.xcore.xlatch.dn)
+let common    = (v(xdut.xcore.dn) + v(xdut.xcore.dp)) / (2 * v(vdd))
+let imbalance = v(xdut.xcore.dp) - v(xdut.xcore.dn)
 let size      = abs(imbalance)
 meas tran start_two when common=0.55 fall=1 from=9.79u
 meas tran low_two   when size=0.1 rise=last from=9.79u
@@ -68,8 +68,8 @@ let q_three = q_one - m_one * (q_two - q_one) / (m_two - m_one)
 alterparam $search_param = $&q_three
 reset
 tran 10n 9.9u
-let common    = (v(xdut.xcore.xlatch.dn) + v(xdut.xcore.xlatch.dp)) / (2 * v(vdd))
-let imbalance = v(xdut.xcore.xlatch.dp) - v(xdut.xcore.xlatch.dn)
+let common    = (v(xdut.xcore.dn) + v(xdut.xcore.dp)) / (2 * v(vdd))
+let imbalance = v(xdut.xcore.dp) - v(xdut.xcore.dn)
 let size      = abs(imbalance)
 meas tran start_three when common=0.55 fall=1 from=9.79u
 meas tran low_three   when size=0.1 rise=last from=9.79u

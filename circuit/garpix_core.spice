@@ -10,7 +10,7 @@
 * Stage 1
 * ------------------------------------------------------------------------------
 
-Xstage1 in   vthr o1p  o1n  vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u
+Xstage1 in   vthr o1p  o1n  tail1 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u
 
 * The band limit of the integration configuration is the gate capacitance of
 * the diode loads, about 50 fF on each output, which puts the stage-1 pole near
@@ -42,7 +42,7 @@ Xs1np   i2n  oos1b vcm  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p p
 * Stage 2
 * ------------------------------------------------------------------------------
 
-Xstage2 i2p  i2n  o2p  o2n  vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=3 wload=0.7u lload=14u
+Xstage2 i2p  i2n  o2p  o2n  tail2 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=3 wload=0.7u lload=14u
 
 Xcl2p   o2p  vss  cap_cmim w=3.60u l=3.60u   $ 20 fF, keeps the latch charge sharing near 0.6 without slowing the reset much more
 Xcl2n   o2n  vss  cap_cmim w=3.60u l=3.60u   $ matches Xcl2p
@@ -68,19 +68,6 @@ Xs2np   ln   oos2b vcml vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p p
 * Latch
 * ------------------------------------------------------------------------------
 
-Xlatch  lp   ln   clk  hit  vdd vss latch
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-Xw_o1p  o1p  vss cparasitic c=1.0f
-Xw_o1n  o1n  vss cparasitic c=1.0f
-Xw_i2p  i2p  vss cparasitic c=0.5f
-Xw_i2n  i2n  vss cparasitic c=0.5f
-Xw_o2p  o2p  vss cparasitic c=1.0f
-Xw_o2n  o2n  vss cparasitic c=1.0f
-Xw_lp   lp   vss cparasitic c=0.5f
-Xw_ln   ln   vss cparasitic c=0.5f
+Xlatch  lp   ln   clk  hit  dn   dp   vdd vss latch
 
 .ends garpix_core

@@ -2,13 +2,14 @@
 * latch.spice : StrongARM comparator with NAND SR latch
 * ==============================================================================
 
-.subckt latch inp inn clk q vdd vss
+.subckt latch inp inn clk q dn dp vdd vss
 
 * ------------------------------------------------------------------------------
 * StrongARM core
 * ------------------------------------------------------------------------------
 * Node dn (inp side) falls first when v(inp) > v(inn). Every node is precharged
-* to vdd while clk is low, so the core then draws leakage only.
+* to vdd while clk is low, so the core then draws leakage only. dn and dp are
+* ports so that benches can read the regeneration on the extracted core.
 
 * tail
 Xtail      tail  clk   vss   vss  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ long L keeps the pair at low overdrive while it integrates
@@ -31,11 +32,6 @@ Xprep      dp    clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0
 Xprexn     xn    clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ minimum, clears the last decision from the pair drains
 Xprexp     xp    clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ minimum
 
-Xw_tail    tail  vss   cparasitic c=0.5f
-Xw_xn      xn    vss   cparasitic c=0.5f
-Xw_xp      xp    vss   cparasitic c=0.5f
-Xw_dn      dn    vss   cparasitic c=0.5f
-Xw_dp      dp    vss   cparasitic c=0.5f
 
 * ------------------------------------------------------------------------------
 * Isolation inverters

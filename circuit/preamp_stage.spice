@@ -7,7 +7,7 @@
 * on each side of the pair. The bleeder units follow the
 * replica tail, so they carry 3/4 of the real branch current.
 
-.subckt preamp_stage inp inn outp outn vbn vbp vdd vss ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u
+.subckt preamp_stage inp inn outp outn tail vbn vbp vdd vss ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u
 
 * input pair
 Xinp   outn inp  tail vss sg13_lv_nmos w={npair*0.6u} l=0.8u ng={npair}

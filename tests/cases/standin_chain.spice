@@ -31,15 +31,10 @@
 
 .model latch_switch sw vt=0.5 vh=0.05 ron=1 roff=1e15
 
-* Each stage holds its tail node in a subcircuit of the pixel's name, at the
-* deck's tail1 or tail2.
-.subckt standin_tail vss level=0.2
-vtail  tail  vss  {level}
-.ends standin_tail
-
+* The tail nodes sit at the deck's tail1 and tail2.
 .subckt standin_core in vthr strobe vcm vcml vss
-xstage1 vss standin_tail level={tail1}
-xstage2 vss standin_tail level={tail2}
+vtail1 tail1 vss {tail1}
+vtail2 tail2 vss {tail2}
 
 * stage 1
 Bd1p   d1p   vss V = 0.6 + {offset1 / 2} + {split1 * gain1} * (v(in) - v(vthr))

@@ -37,7 +37,7 @@
 * instant as the common mode passes 55 %. A 10 fs RC of 10 pF on the split node makes
 * ngspice take time steps fine enough to follow it.
 
-.subckt standin_latch inp inn clk vdd vss
+.subckt standin_latch inp inn clk dn dp vdd vss
 Bdrop   drop   vss V = 0.9 * {strobe_on} * max(0, min(v(vdd), v(clk)))
 Bover   over   vss V = v(inp) - v(inn) - {latch_trip}
 Bweight weight vss V = v(over) + {latch_cubic} * v(over) * v(over) * v(over)
@@ -56,7 +56,7 @@ Bdp     dp     vss V = v(vdd) - v(drop) + 0.5 * v(split)
 .subckt standin_core in vthr clk vdd vss
 Blp     lp    vss V = 0.6 + 0.5 * {pre_gain} * (v(in) - v(vthr) - {input_offset})
 Bln     ln    vss V = 0.6 - 0.5 * {pre_gain} * (v(in) - v(vthr) - {input_offset})
-xlatch  lp ln clk vdd vss standin_latch
+xlatch  lp ln clk dn dp vdd vss standin_latch
 .ends standin_core
 
 * The input is held at vreset through 1 Pohm, a time constant of a minute.
@@ -86,4 +86,4 @@ isensor  0 in pulse(0 {sensor_on * qsig / 2u} {tsig} 10n 10n {2u - 10n} 1)
 xdut     in vreset vthr vtest strobe vdd 0 standin_pixel
 
 * hit output for the bisection, high when dp ends above dn
-bhit     hit 0 V = {vdd} * (0.5 + 0.5 * tanh((v(xdut.xcore.xlatch.dp) - v(xdut.xcore.xlatch.dn)) / 10m))
+bhit     hit 0 V = {vdd} * (0.5 + 0.5 * tanh((v(xdut.xcore.dp) - v(xdut.xcore.dn)) / 10m))
