@@ -30,8 +30,8 @@ Xcln1   o1n  o1n  o1p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps
 * Stage-1 offset storage
 * ------------------------------------------------------------------------------
 
-Xcc1p   i2p  o1p  cap_cmim w=11.49u l=11.49u  $ 200 fF against about 17 fF of stage-2 input, division near 0.92
-Xcc1n   i2n  o1n  cap_cmim w=11.49u l=11.49u  $ matches Xcc1p
+Xcc1p   i2p  o1p  cap_cmim w=12.85u l=12.85u  $ 250 fF against about 17 fF of stage-2 input and 15 fF of drawn wiring, division near 0.89
+Xcc1n   i2n  o1n  cap_cmim w=12.85u l=12.85u  $ matches Xcc1p
 
 Xs1pn   i2p  oos1a vcm  vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ low resistance at 1.08 V, or Cgd of stage 2 makes an inductive output
 Xs1pp   i2p  oos1b vcm  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ equal to the NMOS, so their injection partly cancels
@@ -56,8 +56,8 @@ Xcln2   o2n  o2n  o2p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps
 * Stage-2 offset storage
 * ------------------------------------------------------------------------------
 
-Xcc2p   lp   o2p  cap_cmim w=8.11u l=8.11u   $ 100 fF against the latch pair at the strobe
-Xcc2n   ln   o2n  cap_cmim w=8.11u l=8.11u   $ matches Xcc2p
+Xcc2p   lp   o2p  cap_cmim w=9.94u l=9.94u   $ 150 fF against the latch pair at the strobe and 12 fF of drawn wiring, division near 0.86
+Xcc2n   ln   o2n  cap_cmim w=9.94u l=9.94u   $ matches Xcc2p
 
 Xs2pn   lp   oos2a vcml vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ small, its injection is not cancelled
 Xs2pp   lp   oos2b vcml vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ equal to the NMOS, so their injection partly cancels

@@ -245,7 +245,6 @@ class Unit:
     cell: object = None
     width: float = 0.0
     height: float = 0.0
-    top_level: bool = False
 
 
 def check_fingers(device):
@@ -269,7 +268,7 @@ def whole_units(device, limit=MAX_UNIT):
     for copy in range(device.m):
         for part in range(parts):
             units.append(Unit(device.kind, device.w / parts, device.l, device.ng // parts,
-                              {key: device.nets[key] for key in "dgs"}, f"{device.name}.{copy}.{part}", top_level=not device.path))
+                              {key: device.nets[key] for key in "dgs"}, f"{device.name}.{copy}.{part}"))
     return units
 
 
@@ -389,8 +388,8 @@ def measure(pcells, unit):
 
 
 def leading(item):
-    """The matched pair and the top-level switches, which touch the storage nodes."""
-    return len(item) > 1 or item[0].top_level
+    """The matched pair and the switches on the storage nodes."""
+    return len(item) > 1 or any(is_floating(net) for net in item[0].nets.values())
 
 
 def rows_of(bands, pcells, limit):
@@ -400,16 +399,31 @@ def rows_of(bands, pcells, limit):
         for item in items:
             for unit in item:
                 measure(pcells, unit)
-        band = []
+        band, held = [], {}
         for item in sorted(items, key=lambda i: (not leading(i), len(i) == 1, -sum(u.width + UNIT_GAP for u in i))):
             width = sum(u.width + UNIT_GAP for u in item)
             row = next((r for r in band if r.used + width <= limit and r.lead == leading(item)), None)
             if row is None:
                 row = Row(kind, [], lead=leading(item))
                 band.append(row)
+                held[id(row)] = []
             row.units += item
+            held[id(row)].append(item)
+        for row in band:
+            row.units = [unit for item in flanked(held[id(row)]) for unit in item]
         rows += band
     return rows
+
+
+def flanked(items):
+    """Storage switches on the outer pair net go left of the pair and the others right, so both nets span alike."""
+    pairs = [item for item in items if len(item) > 1]
+    if len(pairs) != 1 or not is_floating(pairs[0][1].nets["g"]):
+        return items
+    outer = pairs[0][1].nets["g"]
+    left = [item for item in items if len(item) == 1 and outer in item[0].nets.values()]
+    right = [item for item in items if len(item) == 1 and item not in left]
+    return left + pairs + right
 
 
 def first_rows(rows):
@@ -615,10 +629,10 @@ class Channel:
 
 
 def interleaved(nets):
-    """Storage nodes first, each followed by a quiet net where one is left."""
-    signals = sorted((n for n in nets if n not in QUIET), key=lambda n: (not is_floating(n), n))
+    """Storage nodes first and together, then each signal followed by a quiet net where one is left."""
+    order = sorted(n for n in nets if is_floating(n))
+    signals = sorted(n for n in nets if n not in QUIET and not is_floating(n))
     quiet = sorted(n for n in nets if n in QUIET)
-    order = []
     while signals or quiet:
         order += signals[:1] + quiet[:1]
         signals, quiet = signals[1:], quiet[1:]
