@@ -6,7 +6,7 @@
 # KLAYOUT_PATH on the kit's klayout folder.
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import pya
@@ -35,6 +35,15 @@ WIRES    = {"cparasitic"}
 SUPPLIES = {"vdd", "vss"}
 QUIET    = {"vdd", "vss", "vbn", "vbp", "vcm", "vcml"}
 FLOATING = set()   # storage nodes on the series capacitors, kept short and apart
+
+# Differential nets, the first of each pair drawn in the left half. The right
+# half is the mirror image of the left, so every pair of nets sees the same
+# wiring and the same neighbours.
+PAIRS = [("in", "vthr"), ("o1n", "o1p"), ("i2n", "i2p"), ("o2p", "o2n"), ("lp", "ln"),
+         ("xlatch.xn", "xlatch.xp"), ("dn", "dp"), ("xlatch.dnb", "xlatch.dpb"),
+         ("xlatch.setb", "xlatch.rstb"), ("xlatch.qt", "xlatch.qc"), ("xlatch.sn", "xlatch.rn")]
+MIRROR   = {**dict(PAIRS), **{right: left for left, right in PAIRS}}
+LEFT     = {left for left, _ in PAIRS}
 
 
 @dataclass
@@ -171,6 +180,12 @@ POLY_OVER  = 0.07
 SPINE      = 0.90    # spine pitch, doubled beside a storage node
 SPINE_ROOM = 10.0    # left of the array, for spines that find no room over it
 MAX_UNIT   = 56.0    # longer multi-finger devices are split into parallel units
+CENTER     = 2.00    # axis to the first unit of a half row
+STUB       = 1.50    # axis to the end of a track that a centre unit reaches
+JOG        = 0.70    # axis to the Metal3 jog of a crossing
+BRIDGE     = 1.40    # axis to the Metal4 jog of a crossing
+SPINE_AXIS = 2.60    # nearest spine to the axis
+CAP_GAP    = 2.20    # between the two capacitors of a pair
 
 
 def snap(value):
@@ -272,23 +287,78 @@ def whole_units(device, limit=MAX_UNIT):
     return units
 
 
-def centroid_units(first, second, ground):
-    """Two matched devices as dummy, A, B, B, A, dummy, or A, B between dummies when halves can't be drawn."""
+# ------------------------------------------------------------------------------
+# Mirror halves
+# ------------------------------------------------------------------------------
+# Only the left half is placed and routed. The right half is its mirror image
+# about a vertical axis, and the p and n nets change places there by
+# connectivity alone. A device that is its own image is split between the
+# halves, and one that can't be split is drawn on the axis.
+
+def image(net):
+    return MIRROR.get(net, net)
+
+
+def images(first, second):
+    """True when second is first seen in the mirror."""
+    if first.model != second.model or first.ng != second.ng or first.m != second.m:
+        return False
+    if abs(first.w - second.w) > 1e-12 or abs(first.l - second.l) > 1e-12:
+        return False
+    if first.model == "cap_cmim":
+        return all(image(first.nets[key]) == second.nets[key] for key in ("plus", "minus"))
+    return (image(first.nets["g"]) == second.nets["g"]
+            and sorted(image(first.nets[key]) for key in "ds") == sorted(second.nets[key] for key in "ds"))
+
+
+def leftness(device):
+    nets = list(device.nets.values())
+    return (sum(net in LEFT for net in nets) - sum(net in MIRROR and net not in LEFT for net in nets),
+            nets[0] in LEFT)
+
+
+def drawable(finger):
+    return finger >= 0.15e-6 - 1e-12 and (finger >= 0.3e-6 or round(finger * 1e9) % 10 == 0)
+
+
+def halve(devices):
+    """The devices of the left half, and those drawn on the axis."""
+    half, center, seen = [], [], set()
+    for device in devices:
+        if device.name in seen:
+            continue
+        partner = next((other for other in devices if other is not device and other.name not in seen
+                        and images(device, other)), None)
+        if partner:
+            seen.update((device.name, partner.name))
+            half.append(max((device, partner), key=leftness))
+        elif images(device, device) and device.ng % 2 == 0 and device.m == 1:
+            seen.add(device.name)
+            half.append(replace(device, w=device.w / 2, ng=device.ng // 2))
+        elif images(device, device) and image(device.nets["s"]) != device.nets["d"] and drawable(device.w / 2 / device.ng):
+            # On the axis its source and drain would sit on one side each, so it is split in parallel halves.
+            seen.add(device.name)
+            half.append(replace(device, w=device.w / 2))
+        else:
+            seen.add(device.name)
+            if device.model == "cap_cmim":
+                raise LayoutError(f"{device.name}: a capacitor with no mirror image")
+            center.append(device)
+    return half, center
+
+
+def quad_rows(first, second, ground):
+    """Left half of a cross-coupled quad: a dummy and half of first in one row, a dummy and half of second in the next."""
+    ng = first.ng // 2 if first.ng % 2 == 0 else first.ng
+    if first.m != 1 or not drawable(first.w / 2 / ng):
+        raise LayoutError(f"{first.name}: the pair can't be halved into fingers the PCell draws")
+    rows = []
     for device in (first, second):
         check_fingers(device)
-    half = first.w / 2
-    halves_ok = first.m == 1 and second.m == 1 and (first.ng % 2 == 0 or (
-        half / first.ng >= 0.15e-6 and (half / first.ng >= 0.3e-6 or round(half / first.ng * 1e9) % 10 == 0)))
-    if halves_ok:
-        ng = first.ng // 2 if first.ng % 2 == 0 else first.ng
-        a = [Unit(first.kind, half, first.l, ng, {k: first.nets[k] for k in "dgs"}, f"{first.name}.{i}") for i in range(2)]
-        b = [Unit(second.kind, second.w / 2, second.l, ng, {k: second.nets[k] for k in "dgs"}, f"{second.name}.{i}") for i in range(2)]
-        core, size = [a[0], b[0], b[1], a[1]], (half, ng)
-    else:
-        core, size = [*whole_units(first), *whole_units(second)], (first.w, first.ng)
-    dummy = {key: ground for key in "dgs"}
-    ends = [Unit(first.kind, size[0], first.l, size[1], dict(dummy), f"{first.name}.dummy{i}") for i in range(2)]
-    return [ends[0], *core, ends[1]]
+        nets = {key: device.nets[key] for key in "dgs"}
+        rows.append([Unit(device.kind, device.w / 2, device.l, ng, {key: ground for key in "dgs"}, f"{device.name}.dummy"),
+                     Unit(device.kind, device.w / 2, device.l, ng, nets, f"{device.name}.0")])
+    return rows
 
 
 # ------------------------------------------------------------------------------
@@ -297,60 +367,64 @@ def centroid_units(first, second, ground):
 # Sections run from the bottom up: stage 1, stage 2, then the latch, each with
 # the switches on its inputs, so that the strobe, oos2 and hit lines stay far
 # from the input. Each capacitor pair sits just above the section that first
-# uses its nets, which keeps the storage nodes short. A section holds an N band
-# and a P band, a band holds items, and an item is a group of units kept in
-# its order.
+# uses its nets, which keeps the storage nodes short. A section opens with its
+# switch rows and the two rows of its input quad, then holds an N band and a
+# P band of items, an item being a group of units kept in its order.
+
+@dataclass
+class Section:
+    lead: list
+    bands: list
+    centers: dict
+    caps: list
+
 
 def floorplan(devices, parts, limit):
     mos = [d for d in devices if d.model in MOS]
     top_kind = {element[0].lower(): [w for w in element[1:] if "=" not in w][-1].lower() for element in parts[TOP].elements}
     stages = sorted(name for name, model in top_kind.items() if model == "preamp_stage")
     latches = sorted(name for name, model in top_kind.items() if model == "latch")
-    taken, sections = set(), []
-
-    def pick(test):
-        chosen = [d for d in mos if d.name not in taken and test(d)]
-        taken.update(d.name for d in chosen)
-        return chosen
-
-    def pair(owner):
-        found = sorted(pick(lambda d: d.path == (owner,) and d.leaf in ("xinp", "xinn")), key=lambda d: d.leaf, reverse=True)
-        return [centroid_units(*found, "vss")] if len(found) == 2 else items(found)
-
-    def items(chosen):
-        return [[unit] for device in chosen for unit in whole_units(device, limit)]
-
-    def within(owner, kind):
-        return lambda d: d.path[:1] == (owner,) and d.kind == kind
+    owners = stages + latches
 
     # a top-level device joins the first block that shares a signal net with it
-    owners = stages + latches
     signals = [{n for d in mos if d.path[:1] == (owner,) for n in d.nets.values()} - SUPPLIES for owner in owners]
     home = {d.name: next((k for k, nets in enumerate(signals) if set(d.nets.values()) & nets), len(owners) - 1)
             for d in mos if not d.path}
+    caps, _ = halve(sorted((d for d in devices if d.model == "cap_cmim"), key=lambda c: c.name))
 
+    sections = []
     for number, owner in enumerate(owners):
-        local = lambda kind, k=number: (lambda d: not d.path and home[d.name] == k and d.kind == kind)
-        nmos = pair(owner) + items(pick(local("nmos"))) + items(pick(within(owner, "nmos")))
-        pmos = items(pick(local("pmos"))) + items(pick(within(owner, "pmos")))
-        sections.append([("nmos", nmos), ("pmos", pmos)])
-    sections.append([(kind, items(pick(lambda d, k=kind: d.kind == k))) for kind in ("nmos", "pmos")])
-    return [[band for band in section if band[1]] for section in sections]
+        chosen = [d for d in mos if d.path[:1] == (owner,) or (not d.path and home[d.name] == number)]
+        pair = sorted((d for d in chosen if d.path == (owner,) and d.leaf in ("xinp", "xinn")), key=leftness, reverse=True)
+        if len(pair) != 2 or not images(*pair):
+            raise LayoutError(f"{owner}: no matched input pair")
+        half, center = halve([d for d in chosen if d not in pair])
+        quad = quad_rows(*pair, "vss")
 
+        # switches on the storage nodes go to the outer end of the quad row of their node
+        lead = [("pmos", [])]
+        rows = [("nmos", quad[0]), ("nmos", quad[1])]
+        switches = [d for d in half if any(is_floating(n) for n in d.nets.values())]
+        for device in switches:
+            units = whole_units(device, limit)
+            if device.kind == "pmos":
+                lead[0][1].extend(units)
+                continue
+            gates = [row[1][1].nets["g"] for row in rows]
+            at = next((k for k, gate in enumerate(gates) if gate in device.nets.values()), 0)
+            rows[at] = ("nmos", units + rows[at][1])
+        lead = [row for row in lead if row[1]] + rows
 
-def cap_groups(devices, sections):
-    """Capacitor pairs for each section, in name order."""
-    pairs = {}
-    for cap in sorted((d for d in devices if d.model == "cap_cmim"), key=lambda c: c.name):
-        pairs.setdefault(cap.name[:-1], []).append(cap)
-    used = [{net for _, items in section for item in items for unit in item for net in unit.nets.values()}
-            for section in sections]
-    groups = [[] for _ in sections]
-    for pair in pairs.values():
-        nets = {net for cap in pair for net in cap.nets.values()} - SUPPLIES
-        where = next((k for k, found in enumerate(used) if nets & found), len(sections) - 1)
-        groups[where] += pair
-    return groups
+        rest = [d for d in half if d not in switches]
+        bands = [(kind, [[unit] for d in rest if d.kind == kind for unit in whole_units(d, limit)]) for kind in ("nmos", "pmos")]
+        centers = {kind: [unit for d in center if d.kind == kind for unit in whole_units(d)] for kind in ("nmos", "pmos")}
+        nets = {n for d in chosen for n in d.nets.values()} - SUPPLIES
+        placed = [c for section in sections for c in section.caps]
+        mine = [c for c in caps if c not in placed and set(c.nets.values()) & nets]
+        sections.append(Section(lead, bands, centers, mine))
+    placed = [c for section in sections for c in section.caps]
+    sections[-1].caps += [c for c in caps if c not in placed]
+    return sections
 
 
 # ------------------------------------------------------------------------------
@@ -368,11 +442,14 @@ class Riser:
 class Row:
     kind: str
     units: list
+    lead: bool = False
+    center: object = None
     base: float = 0.0
     top: float = 0.0
     width: float = 0.0
+    start: float = 0.0
     risers: list = field(default_factory=list)
-    lead: bool = False
+    middle: list = field(default_factory=list)
 
     @property
     def used(self):
@@ -387,71 +464,62 @@ def measure(pcells, unit):
     unit.height = max(b.top for b in activ) - min(b.bottom for b in activ)
 
 
-def leading(item):
-    """The matched pair and the switches on the storage nodes."""
-    return len(item) > 1 or any(is_floating(net) for net in item[0].nets.values())
-
-
-def rows_of(bands, pcells, limit):
-    """First fit within each band, leading items first and in rows of their own."""
-    rows = []
-    for kind, items in bands:
-        for item in items:
-            for unit in item:
-                measure(pcells, unit)
-        band, held = [], {}
-        for item in sorted(items, key=lambda i: (not leading(i), len(i) == 1, -sum(u.width + UNIT_GAP for u in i))):
-            width = sum(u.width + UNIT_GAP for u in item)
-            row = next((r for r in band if r.used + width <= limit and r.lead == leading(item)), None)
+def band_rows(kind, items, centers, limit):
+    """First fit, widest first, with a row for each unit on the axis."""
+    width = lambda item: sum(u.width + UNIT_GAP for u in item)
+    if centers and items:
+        limit = min(limit, max(max(width(i) for i in items), sum(width(i) for i in items) / len(centers)))
+    while True:
+        rows = []
+        for item in sorted(items, key=lambda i: -width(i)):
+            row = next((r for r in rows if r.used + width(item) <= ROW_START + limit + 0.01), None)
             if row is None:
-                row = Row(kind, [], lead=leading(item))
-                band.append(row)
-                held[id(row)] = []
+                row = Row(kind, [])
+                rows.append(row)
             row.units += item
-            held[id(row)].append(item)
-        for row in band:
-            row.units = [unit for item in flanked(held[id(row)]) for unit in item]
-        rows += band
+        if len(rows) <= max(1, len(centers)) or not centers:
+            break
+        limit += 0.5
+    while len(rows) < len(centers):
+        rows.append(Row(kind, []))
+    for row, unit in zip(rows, centers):
+        row.center = unit
     return rows
 
 
-def flanked(items):
-    """Storage switches on the outer pair net go left of the pair and the others right, so both nets span alike."""
-    pairs = [item for item in items if len(item) > 1]
-    if len(pairs) != 1 or not is_floating(pairs[0][1].nets["g"]):
-        return items
-    outer = pairs[0][1].nets["g"]
-    left = [item for item in items if len(item) == 1 and outer in item[0].nets.values()]
-    right = [item for item in items if len(item) == 1 and item not in left]
-    return left + pairs + right
+def section_rows(section, pcells, limit):
+    for _, units in section.lead:
+        for unit in units:
+            measure(pcells, unit)
+    for kind, items in section.bands:
+        for item in items:
+            for unit in item:
+                measure(pcells, unit)
+    for units in section.centers.values():
+        for unit in units:
+            measure(pcells, unit)
+    rows = [Row(kind, units, lead=True) for kind, units in section.lead]
+    for kind, items in section.bands:
+        rows += band_rows(kind, [i for i in items], section.centers[kind], limit)
+    return rows
 
 
-def first_rows(rows):
-    """Rows of leading items come first, P before N, so the storage nodes reach both in a short spine."""
-    leads = [r for r in rows if r.lead]
-    return sorted(leads, key=lambda r: r.kind != "pmos") + [r for r in rows if not r.lead]
-
-
-def cap_width(caps):
-    return 1.0 + sum(c.w * 1e6 + 1.2 for c in caps) + 3.0 * len(caps)
-
-
-def estimate(sections, groups):
+def estimate(sections, plans):
     """Area of the floorplan from its row pitches, before anything is drawn."""
     height, width = 0.0, 0.0
-    for rows, caps in zip(sections, groups):
+    for rows, section in zip(sections, plans):
         for row in rows:
-            nets = {net for unit in row.units for net in unit.nets.values()} | {"vdd" if row.kind == "pmos" else "vss"}
-            height += 6.1 + max(u.height for u in row.units) + len(nets) * TRACK
-            width = max(width, row.used + 0.6)
-        if caps:
-            nets = {net for cap in caps for net in cap.nets.values()}
-            height += 7.0 + len(nets) * CAP_TRACK + max(c.l * 1e6 for c in caps)
-            width = max(width, cap_width(caps))
-    return (width + SPINE_ROOM) * height
+            units = row.units + ([row.center] if row.center else [])
+            nets = {net for unit in units for net in unit.nets.values()} | {"vdd" if row.kind == "pmos" else "vss"}
+            height += 6.1 + max([u.height for u in units] or [1.0]) + len(nets) * TRACK
+            width = max(width, row.used - UNIT_GAP + CENTER)
+        for cap in section.caps:
+            height += 7.0 + 4 * CAP_TRACK + cap.l * 1e6
+            width = max(width, cap.w * 1e6 + CAP_GAP / 2 + 1.0)
+    return 2 * (width + SPINE_ROOM) * height
 
 
-def draw_unit(canvas, pcells, unit, x0, base):
+def draw_unit(canvas, pcells, unit, x0, base, split=False):
     cell = unit.cell
     box = cell.dbbox()
     activ = pcells.boxes(cell, "activ")
@@ -482,15 +550,23 @@ def draw_unit(canvas, pcells, unit, x0, base):
     canvas.stack("metal1", "metal2", gate_x, gate_y)
 
     # source and drain bars
-    source_y, drain_y = base - BAR_S, base - BAR_D
+    # A unit on the axis has one finger, and its two bars share one height so
+    # that the unit is its own mirror image.
+    source_y, drain_y = base - BAR_S, base - (BAR_S if split else BAR_D)
     for index, strip in enumerate(b.moved(dx, dy) for b in pcells.boxes(cell, "metal1")):
         y = source_y if index % 2 == 0 else drain_y
         x = strip.center().x
+        if split:
+            x += 0.1 if x > gate_x else -0.1
         canvas.box("metal1", strip.left, y - 0.18, strip.right, strip.bottom + 0.01)
         canvas.square("metal1", x, y, 0.36)
         canvas.square("via1", x, y, VIA)
-    for y in (source_y, drain_y):
-        canvas.box("metal2", x0 + 0.1, y - WIRE / 2, x1 - 0.1, y + WIRE / 2)
+    if split:
+        canvas.box("metal2", x0 + SLOT - 0.2, source_y - WIRE / 2, gate_x - 0.12, source_y + WIRE / 2)
+        canvas.box("metal2", gate_x + 0.12, drain_y - WIRE / 2, x1 - SLOT + 0.2, drain_y + WIRE / 2)
+    else:
+        for y in (source_y, drain_y):
+            canvas.box("metal2", x0 + 0.1, y - WIRE / 2, x1 - 0.1, y + WIRE / 2)
 
     return bar + POLY_OVER + CONT + 0.05, [
         Riser(unit.nets["s"], x0 + SLOT, source_y),
@@ -499,35 +575,38 @@ def draw_unit(canvas, pcells, unit, x0, base):
     ]
 
 
-def draw_row(canvas, pcells, row):
-    x = ROW_START
+def draw_row(canvas, middle, pcells, row, axis):
+    x = row.start = axis - CENTER - sum(u.width + UNIT_GAP for u in row.units) + UNIT_GAP
     tops = []
+    if row.center:
+        top, row.middle = draw_unit(middle, pcells, row.center, axis - row.center.width / 2, row.base, split=True)
+        tops.append(top)
     for unit in row.units:
         top, risers = draw_unit(canvas, pcells, unit, x, row.base)
         tops.append(top)
         row.risers += risers
         x += unit.width + UNIT_GAP
-    row.width = x - UNIT_GAP + 0.6
-    row.top = max(tops) + 0.3
+    row.width = axis
+    row.top = max(tops, default=row.base) + 0.3
 
-    # body tap along the row
+    # body tap along the half row, clear of its mirror image
     tap_bottom = row.base - TAP_TOP - TAP_HEIGHT
-    tap = pcells.get("ptap1" if row.kind == "nmos" else "ntap1", w=microns((row.width - 0.2) * 1e-6), l=microns(TAP_HEIGHT * 1e-6))
+    tap = pcells.get("ptap1" if row.kind == "nmos" else "ntap1", w=microns((axis - 1.3) * 1e-6), l=microns(TAP_HEIGHT * 1e-6))
     canvas.place(tap, 0.1, tap_bottom)
     tap_y = tap_bottom + TAP_HEIGHT / 2
-    canvas.stack("metal1", "metal2", 0.5, tap_y)
-    row.risers.append(Riser("vss" if row.kind == "nmos" else "vdd", 0.5, tap_y))
+    canvas.stack("metal1", "metal2", row.start - 0.5, tap_y)
+    row.risers.append(Riser("vss" if row.kind == "nmos" else "vdd", row.start - 0.5, tap_y))
     if row.kind == "pmos":
-        canvas.box("nwell", -0.4, tap_bottom - 0.6, row.width + 0.4, row.top + 0.3)
+        canvas.box("nwell", -0.4, tap_bottom - 0.6, axis + 0.5, row.top + 0.3)
 
 
 # ------------------------------------------------------------------------------
 # Capacitors
 # ------------------------------------------------------------------------------
 
-def draw_caps(canvas, pcells, caps, edge):
-    """MIM pairs side by side with their top edges on one line, both plates brought up on Metal4 risers."""
-    risers, x, previous = [], 1.0, None
+def draw_caps(canvas, pcells, caps, edge, x):
+    """MIM capacitors side by side with their top edges on one line, both plates brought up on Metal4 risers."""
+    risers, previous = [], None
     for cap in caps:
         if previous is not None:
             x += 1.0 if cap.name[:-1] == previous else 3.0
@@ -559,12 +638,14 @@ def draw_caps(canvas, pcells, caps, edge):
     return risers
 
 
+
+
 # ------------------------------------------------------------------------------
 # Channels, spines and shields
 # ------------------------------------------------------------------------------
 
-def place_spines(nets, channels, guarded):
-    """Spine x for each net, as near its risers as the M3 risers and the M4 shapes allow."""
+def place_spines(nets, channels, guarded, axis):
+    """Spine x for each net, as near its risers as the M3 risers and the M4 shapes allow, and clear of the axis."""
     blocked = []
     for channel in channels:
         if channel.layer == "metal4":
@@ -573,9 +654,8 @@ def place_spines(nets, channels, guarded):
                 blocked.append((riser.x - 0.4, min(riser.y, y) - 0.6, riser.x + 0.4, max(riser.y, y) + 0.4))
         if guarded in channel.nets:
             inputs = [r for r in channel.risers if r.net == guarded]
-            end = max(r.x for r in inputs) + 0.6
-            blocked.append((SHIELD_TIE - 0.2, min(r.y for r in inputs) - 1.0, end, channel.track(SHIELD) + 0.2))
-    right = max(r.x for channel in channels for r in channel.risers) + 2.0
+            blocked.append((channel.tie - 0.2, min(r.y for r in inputs) - 1.0, channel.shield_end, channel.track(SHIELD) + 0.2))
+    right = axis - SPINE_AXIS
     grid = [round(-60.0 + 0.05 * k, 2) for k in range(int((right + 60.0) / 0.05))]
     places, spans = {}, {}
 
@@ -587,7 +667,7 @@ def place_spines(nets, channels, guarded):
         def free(x):
             for channel, _ in landings:
                 used = [r.x for r in channel.risers] if channel.layer == "metal3" else []
-                used += [SHIELD_TIE] if guarded in channel.nets else []
+                used += [channel.tie] if guarded in channel.nets else []
                 if any(abs(x - other) < 0.65 for other in used):
                     return False
             if any(x0 - 0.4 < x < x1 + 0.4 and y0 < high and low < y1 for x0, y0, x1, y1 in blocked):
@@ -608,7 +688,7 @@ def place_spines(nets, channels, guarded):
 
 
 SHIELD     = "vss shield"
-SHIELD_TIE = -0.30   # between the array and the first spine
+SHIELD_TIE = 1.30    # left of a row's first unit, between the array and the first spine
 
 
 @dataclass
@@ -617,8 +697,13 @@ class Channel:
     risers: list
     layer: str = "metal3"
     nets: list = field(default_factory=list)
-    right: float = 0.0
     pitch: float = TRACK
+    middle: list = field(default_factory=list)
+    reach: dict = field(default_factory=dict)
+    twists: list = field(default_factory=list)
+    shield_end: float = 0.0
+    tie: float = 0.0
+    axis: float = 0.0
 
     def track(self, net):
         return self.bottom + 0.5 + self.nets.index(net) * self.pitch
@@ -654,11 +739,59 @@ def is_floating(net):
     return net in FLOATING
 
 
-def order_nets(risers, guarded):
-    nets = interleaved({r.net for r in risers})
+def order_nets(nets, guarded, twists):
+    """The channel's own nets, then the crossing pairs, then the guarded input between vss tracks."""
+    crossing = [net for pair in twists for net in pair]
+    order = interleaved(set(nets) - set(crossing))
+    for pair in twists:
+        if guarded not in pair:
+            order += ([""] if order and order[-1] else []) + list(pair)
     if guarded in nets:
-        nets = [n for n in nets if n not in (guarded, "vss")] + ["vss", guarded, SHIELD]
-    return spaced(nets)
+        partner = [image(guarded)] if image(guarded) in crossing else []
+        order = [n for n in order if n not in (guarded, "vss")] + ["vss", guarded] + partner + [SHIELD]
+    return spaced(order)
+
+
+def middle_nets(row):
+    """Nets of the half that the unit on the axis lands on, with the end each track must reach."""
+    reach = {}
+    for riser in row.middle:
+        if image(riser.net) == riser.net:
+            reach[riser.net] = 0.0
+        else:
+            reach[riser.net if riser.x < row.width + 0.01 else image(riser.net)] = -STUB
+    return reach
+
+
+def choose_twists(channels):
+    """One crossing at the axis for each pair whose nets both appear in the left half, in the nearest free channel.
+
+    A gate on the axis can land on the crossing itself, so a channel whose only
+    claim on the pair is such a gate still takes the crossing, with that net first.
+    """
+    present = {net for channel in channels for net in channel.nets}
+    for left, right in PAIRS:
+        if left not in present or right not in present:
+            continue
+        homes = [k for k, c in enumerate(channels) if {left, right} & set(c.nets)]
+        gates = lambda c: {r.net for r in c.middle if abs(r.x - c.axis) < 0.01}
+        claims = lambda c: {left, right} & set(c.reach)
+        candidates = [k for k, c in enumerate(channels) if c.layer == "metal3"
+                      and (not claims(c) or (len(claims(c)) == 1 and claims(c) <= gates(c)))]
+        if not candidates:
+            raise LayoutError(f"no channel can carry the crossing of {left} and {right}")
+        rank = lambda k: (not {left, right} <= set(channels[k].nets), min(abs(k - h) for h in homes),
+                          len(channels[k].twists), bool(channels[k].middle), len(channels[k].nets))
+        best = channels[min(candidates, key=rank)]
+        first, second = (right, left) if right in claims(best) else (left, right)
+        if claims(best):
+            best.twists.insert(0, (first, second))
+        else:
+            best.twists.append((first, second))
+        best.reach[first], best.reach[second] = -JOG, -BRIDGE
+        for net in (first, second):
+            if net not in best.nets:
+                best.nets.append(net)
 
 
 def build():
@@ -678,47 +811,76 @@ def build():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
-    canvas, pcells = Canvas(layout, top), Pcells(layout)
+    half = layout.create_cell(TOP + "_half")
+    canvas, middle, pcells = Canvas(layout, half), Canvas(layout, top), Pcells(layout)
 
     # row length with the smallest estimated area
     best = None
-    for limit in range(40, 201, 4):
-        sections = floorplan(devices, parts, min(MAX_UNIT, limit - 3.0))
-        groups = cap_groups(devices, sections)
-        rows = [rows_of(section, pcells, limit) for section in sections]
-        area = estimate(rows, groups)
+    for limit in range(16, 33, 2):
+        plans = floorplan(devices, parts, min(MAX_UNIT, limit - 3.0))
+        sections = [section_rows(section, pcells, limit) for section in plans]
+        area = estimate(sections, plans)
         if best is None or area < best[0]:
-            best = (area, rows, groups)
-    _, sections, groups = best
-
-    # rows with their channels, then each section's capacitors over their own channel
-    channels, y = [], 0.0
-    for rows, caps in zip(sections, groups):
-        for row in first_rows(rows):
-            row.base = y + TAP_TOP + TAP_HEIGHT + 1.2
-            draw_row(canvas, pcells, row)
-            channel = Channel(row.top, row.risers, right=row.width + 0.6)
-            channel.nets = order_nets(row.risers, guarded)
-            channels.append(channel)
-            y = channel.top + 0.3
-        if caps:
-            edge = y + 1.2 + max(c.l * 1e6 for c in caps)
-            channel = Channel(edge + 4.3, draw_caps(canvas, pcells, caps, edge), "metal4", pitch=CAP_TRACK)
-            channel.nets = spaced(interleaved({net for cap in caps for net in cap.nets.values()}))
-            channels.append(channel)
-            y = channel.top + 0.3
+            best = (area, sections, plans)
+    _, sections, plans = best
     rows = [row for rows in sections for row in rows]
-    caps = [cap for caps in groups for cap in caps]
+    axis = snap(max([row.used - UNIT_GAP for row in rows] + [cap.w * 1e6 + 2.0 for p in plans for cap in p.caps]) + CENTER)
+
+    # nets of each channel, then the crossings, before anything is drawn
+    for row in rows:
+        row.width = axis
+        if row.center:
+            x0 = axis - row.center.width / 2
+            row.middle = [Riser(row.center.nets["s"], x0 + SLOT, 0.0), Riser(row.center.nets["g"], axis, 0.0),
+                          Riser(row.center.nets["d"], x0 + row.center.width - SLOT, 0.0)]
+    plan = []
+    for rows_here, section in zip(sections, plans):
+        for row in sorted(rows_here, key=lambda r: (not r.lead, r.lead and r.kind != "pmos")):
+            nets = {n for u in row.units for n in u.nets.values()} | {"vss" if row.kind == "nmos" else "vdd"}
+            reach = middle_nets(row)
+            plan.append((row, Channel(0.0, [], nets=sorted(nets | set(reach)), middle=row.middle, reach=reach, axis=axis)))
+        for cap in section.caps:
+            plan.append((cap, Channel(0.0, [], "metal4", nets=sorted(set(cap.nets.values())), pitch=CAP_TRACK)))
+    channels = [channel for _, channel in plan]
+    choose_twists(channels)
+    for channel in channels:
+        for net in channel.nets:
+            if image(net) == net:
+                channel.reach.setdefault(net, 0.0)
+        if channel.layer == "metal3":
+            channel.nets = order_nets(channel.nets, guarded, channel.twists)
+        else:
+            channel.nets = spaced(interleaved(channel.nets))
+        if SHIELD in channel.nets:
+            channel.reach[SHIELD] = 0.0
+
+    # rows with their channels, each capacitor pair over its own channel
+    y = 0.0
+    for item, channel in plan:
+        if isinstance(item, Row):
+            item.base = y + TAP_TOP + TAP_HEIGHT + 1.2
+            draw_row(canvas, middle, pcells, item, axis)
+            channel.bottom, channel.risers = item.top, item.risers
+            channel.tie = item.start - SHIELD_TIE
+            channel.middle = [Riser(r.net, r.x, r.y) for r in item.middle]
+        else:
+            edge = y + 1.2 + item.l * 1e6
+            channel.bottom = edge + 4.3
+            channel.risers = draw_caps(canvas, pcells, [item], edge, axis - CAP_GAP / 2 - item.w * 1e6)
+        y = channel.top + 0.3
+        if guarded in channel.nets:
+            inputs = [r.x for r in channel.risers if r.net == guarded]
+            channel.shield_end = axis - BRIDGE - 0.8 if guarded in channel.reach else max(inputs) + 0.6
 
     # spines for nets that cross channels
     spread = {}
     for channel in channels:
         for net in filter(None, channel.nets):
             spread.setdefault(net.replace(SHIELD, "vss"), set()).add(channel.track(net))
-    spined = [net for net in interleaved(spread) if len(spread[net]) > 1 and net != guarded]
-    spine_x = place_spines(spined, channels, guarded)
+    spined = [net for net in interleaved(spread) if len(spread[net]) > 1]
+    spine_x = place_spines(spined, channels, guarded, axis)
 
-    # tracks and risers
+    # tracks and risers of the half
     labelled = {}
     for channel in channels:
         for net in filter(None, channel.nets):
@@ -726,15 +888,20 @@ def build():
             y = channel.track(net)
             xs = [r.x for r in channel.risers if r.net == real]
             if net == SHIELD or (real == "vss" and guarded in channel.nets):
-                xs += [SHIELD_TIE, max(r.x for r in channel.risers if r.net == guarded) + 0.6]
+                xs += [channel.tie, channel.shield_end]
             if real in spine_x:
                 xs.append(spine_x[real])
                 canvas.stack("metal2", "metal4", spine_x[real], y)
-            if not xs:
+            end = None
+            if net in channel.reach:
+                end = axis + channel.reach[net]
+                xs.append(end)
+            if not xs or max(xs) - min(xs) < 0.01:
                 continue
-            canvas.box("metal2", min(xs) - 0.2, y - WIRE / 2, max(xs) + 0.2, y + WIRE / 2)
-            if real in ports and real not in labelled and net != SHIELD:
-                labelled[real] = (min(xs) + 0.1, y)
+            right = axis if end == axis else max(xs) + 0.2
+            canvas.box("metal2", min(xs) - 0.2, y - WIRE / 2, right, y + WIRE / 2)
+            if net != SHIELD:
+                labelled.setdefault(real, (min(xs) + 0.1, y))
         for riser in channel.risers:
             y = channel.track(riser.net)
             if channel.layer == "metal3":
@@ -746,25 +913,65 @@ def build():
                 canvas.stack("metal2", "metal4", riser.x, y)
         if guarded in channel.nets:
             low, high = channel.track("vss"), channel.track(SHIELD)
-            canvas.stack("metal2", "metal4", SHIELD_TIE, low)
-            canvas.stack("metal2", "metal4", SHIELD_TIE, high)
-            end = max(r.x for r in channel.risers if r.net == guarded) + 0.6
-            canvas.box("metal4", SHIELD_TIE - 0.2, low - WIRE / 2, end, high + WIRE / 2)
+            canvas.stack("metal2", "metal4", channel.tie, low)
+            canvas.stack("metal2", "metal4", channel.tie, high)
+            canvas.box("metal4", channel.tie - 0.2, low - WIRE / 2, channel.shield_end, high + WIRE / 2)
 
     for net, x in spine_x.items():
         ys = [channel.track(n) for channel in channels for n in channel.nets if n.replace(SHIELD, "vss") == net]
         canvas.box("metal4", x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, max(ys) + 0.2)
 
-    # port labels
+    # the two halves
+    for trans in (pya.DTrans(), pya.DTrans(pya.DTrans.M90, pya.DVector(2 * axis, 0.0))):
+        top.insert(pya.DCellInstArray(half.cell_index(), trans)).flatten(1)
+    layout.delete_cell(half.cell_index())
+
+    # units on the axis, with stubs to the half tracks they land on
+    for channel in channels:
+        for riser in channel.middle:
+            net = riser.net
+            home = net if image(net) == net or riser.x < axis + 0.01 else image(net)
+            crossing = next((second for first, second in channel.twists if first == net), None)
+            y = channel.track(crossing or home)
+            middle.stack("metal2", "metal3", riser.x, riser.y)
+            middle.box("metal3", riser.x - WIRE / 2, riser.y - 0.2, riser.x + WIRE / 2, y + 0.2)
+            middle.stack("metal2", "metal3", riser.x, y)
+            if image(net) == net:
+                middle.box("metal2", min(riser.x, axis) - 0.2, y - WIRE / 2, max(riser.x, axis) + 0.2, y + WIRE / 2)
+                labelled.setdefault(net, (riser.x, y))
+            elif not crossing:
+                side = axis - STUB if riser.x < axis + 0.01 else axis + STUB
+                middle.box("metal2", min(riser.x, side) - 0.2, y - WIRE / 2, max(riser.x, side) + 0.2, y + WIRE / 2)
+
+    # crossings at the axis: the first net jogs on Metal3, the second bridges on Metal4
+    for channel in channels:
+        for first, second in channel.twists:
+            low, high = sorted((channel.track(first), channel.track(second)))
+            y1, y2 = channel.track(first), channel.track(second)
+            jog, bridge = axis - JOG, axis - BRIDGE
+            middle.stack("metal2", "metal3", jog, y1)
+            middle.stack("metal2", "metal3", jog, y2)
+            middle.box("metal3", jog - WIRE / 2, low, jog + WIRE / 2, high)
+            middle.box("metal2", jog - 0.2, y2 - WIRE / 2, axis + BRIDGE + 0.2, y2 + WIRE / 2)
+            middle.stack("metal2", "metal4", bridge, y2)
+            middle.stack("metal2", "metal4", axis + JOG, y1)
+            middle.box("metal4", bridge - WIRE / 2, low - WIRE / 2, bridge + WIRE / 2, high + WIRE / 2)
+            middle.box("metal4", bridge - WIRE / 2, y1 - WIRE / 2, axis + JOG + WIRE / 2, y1 + WIRE / 2)
+
+    # port labels, on the right half for a net that only its image reaches
+    for port in ports:
+        if port not in labelled and image(port) in labelled:
+            x, y = labelled[image(port)]
+            labelled[port] = (2 * axis - x, y)
     missing = [port for port in ports if port not in labelled]
     if missing:
         raise LayoutError(f"ports with no wire: {' '.join(missing)}")
     for port in ports:
         x, y = labelled[port]
-        canvas.box("metal2pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        canvas.text("metal2pin", port, x, y)
+        middle.box("metal2pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        middle.text("metal2pin", port, x, y)
 
-    return layout, top, rows, caps
+    return layout, top, rows, [cap for p in plans for cap in p.caps]
 
 
 layout, top, rows, caps = build()
@@ -772,5 +979,5 @@ layout.cleanup()
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
 box = top.dbbox()
-print(f"{TOP}: {len(rows)} rows, {sum(len(r.units) for r in rows)} transistor units, {len(caps)} capacitors")
+print(f"{TOP}: {len(rows)} half rows, {sum(len(r.units) for r in rows)} units a half, {len(caps)} capacitors a half")
 print(f"{TOP}: {box.width():.2f} um x {box.height():.2f} um = {box.width() * box.height():.0f} um2, written to {OUT}")
