@@ -214,6 +214,39 @@ through the tails' output conductance. Tail units of 4/4 um brought this down
 to 0.1 mV. Their PSP saturation voltage is 0.104 V at ss and 0 C, against the
 0.1 V aimed for; it hardly moves with W/L at this current.
 
+1.14 Storage-node wiring of the first drawn core
+------------------------------------------------
+
+The first drawn core gave an extracted A12 of 50.6 at ff, 70 C, 1.08 V, against
+58.9 on the schematic, because the routes of the storage nodes carried
+14.6 to 17.4 fF (i2p, i2n) and 11.3 to 14.4 fF (lp, ln) against the 0.5 fF
+estimated, and the capacitive divisions fell to 0.86 and 0.80. Placing the
+storage switches beside their pairs cut only 1 to 1.5 fF, because a row
+floorplan with long spines cannot bring about 90 um of storage route down to
+the 35 um that 5 fF allows. Cc1 is now 250 fF and Cc2 150 fF, which gave 56.0
+on the same layout (`signoff sim signoff/garpix.toml gain --corner ff_hot` on
+2026-12-21 at commit 36fce57).
+
+1.15 Asymmetric latch layout
+----------------------------
+
+On the first drawn core the latch nodes were routed on tracks with different
+neighbours, so clk coupled 1.83 fF into dn and 0.46 fF into dp, and dn, dp,
+xn and xp differed by 1.6 to 2.8 fF. The pixel threshold moved from 500 e to
+830 to 990 e, the spread row read 50 to 103 e, the function row missed one
+decision at ff_hot_low and the testmode row read 11.7 % at ff_hot
+(`make signoff` on 2026-12-21 at commit 36fce57). The layout script now draws
+the left half of the core and mirrors it about a vertical axis, with every p
+and n net on mirrored devices and tracks, clk and the eq switches on the axis,
+and the input pairs as cross-quads. Every listed pair now matches within 0.1 fF
+and so does its coupling to clk. Without mismatch the extracted threshold is
+514 e against a latch-input crossing of 515 e (`signoff sim` of the spread
+bench at tt with no samples, run on the new layout before commit cbad194). The
+mirrored floorplan adds about 20 fF of wiring on each stage-1 output and 2 to
+4 fF on lp and ln, and the extracted A12 at ff, 70 C, 1.08 V is 54.2. Only the
+SR latch's qt and qc still differ (2.8 fF), because the output buffer hangs
+on qc alone.
+
 2 Benches
 =========
 
@@ -336,4 +369,13 @@ prints an error when the decisions never change within the window.
 ngspice warns that a vector "is not available or has zero length" and goes on,
 while signoff voids such a run. The measure tests now count that warning as an
 error.
+
+2.15 Inner nets renamed by extraction
+-------------------------------------
+
+The extracted netlist is flat, so a subcircuit's inner net such as
+xstage1.tail becomes xstage1_tail, and the gain and spread benches lost their
+probes of the tails and of the latch nodes dn and dp. The tails and dn and dp
+are now ports of their subcircuits and nets of the core, so they keep one name
+in the schematic and in the extracted netlist.
 
