@@ -2,7 +2,8 @@
 * threshold_search.spice : threshold charge by an 8-step bisection of decisions
 * ==============================================================================
 * Each step is a full cycle with a single strobe, and the hit decision halves a
-* 160 e window centred on the prelude's latch-input crossing, to 0.625 e. The
+* 160 e window, to 0.625 e. The window is centred on search_centre_value where
+* the deck sets it, and otherwise on the prelude's latch-input crossing. The
 * deck names the charge parameter in the variable search_param and reads the
 * result from search_value.
 
@@ -14,8 +15,12 @@ setplot const
 unset search_value counted_value
 set search_fault = 0
 let qe   = 1.602177e-19
-let low  = $q_cross_value - 80 * qe
-let high = $q_cross_value + 80 * qe
+let centre = $q_cross_value
+if $?search_centre_value
+  let centre = $search_centre_value
+end
+let low  = centre - 80 * qe
+let high = centre + 80 * qe
 let window_low  = low
 let window_high = high
 let step = 0

@@ -37,6 +37,8 @@ STAND_INS = {
     "fail_second_search.sp":        (60e-15, 0.0,      10,   0.8e-3,   0.3e-3),
     "search_secant_above.sp":       (60e-15, 0.0,      10,   0.8e-3,   0.28e-3),
     "search_secant_below.sp":       (60e-15, 0.0,      10,   0.8e-3,   0.27e-3),
+    "search_far_centred.sp":        (60e-15, 0.0,      10,   0.8e-3,   4e-3),
+    "search_far_uncentred.sp":      (60e-15, 0.0,      10,   0.8e-3,   4e-3),
 }
 
 SEARCH_WINDOW_E = 80
@@ -294,6 +296,24 @@ class TestSearchDifference(unittest.TestCase):
 
     def test_secant_below(self):
         self.check_difference("search_secant_below.sp", secant_above=False)
+
+    def test_window_on_the_secant(self):
+        # The latch offset puts the threshold 150 e above the crossing, out of
+        # a window centred there, and inside one centred on the secant.
+        deck = "search_far_centred.sp"
+        self.assertGreater(expected_threshold_e(deck) - expected_cross_e(deck), 1.5 * SEARCH_WINDOW_E)
+        run = run_deck(deck)
+        self.assertEqual(run.errors(), [], deck)
+        self.assertAlmostEqual(run.value("threshold_e"), expected_threshold_e(deck), delta=SEARCH_TOLERANCE_E)
+        self.assertAlmostEqual(run.value("search_e"),
+                               expected_search_e(deck, run.value("threshold_e")),
+                               delta=SEARCH_TOLERANCE_E)
+        self.assertLess(run.value("difference_e"), 0.625)
+
+    def test_window_on_the_crossing_misses(self):
+        run = run_deck("search_far_uncentred.sp")
+        self.assertNotEqual(run.errors(), [])
+        self.assertEqual(run.values("difference_e"), [])
 
     def test_latch_never_falls(self):
         # Without a strobe no cycle is counted, so the bisection runs to the
