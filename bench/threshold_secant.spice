@@ -1,5 +1,5 @@
 * ==============================================================================
-* threshold_secant.spice : threshold charge from three single-strobe cycles
+* threshold_secant.spice : threshold charge from four single-strobe cycles
 * ==============================================================================
 * Each cycle is read by the latch's own regeneration. The imbalance
 * v(dp) - v(dn) grows as exp(t / tau) once the loads regenerate, so the time it
@@ -9,8 +9,9 @@
 * and 0.4 V. This reading is linear in the input charge near the threshold and
 * crosses zero exactly where the decision flips, later mismatch included. The
 * first cycle sits at the prelude's latch-input crossing, the second 20 e above
-* it, and the third at the secant's estimate, which is refined once against the
-* nearer of the first two. The deck names the charge parameter in the variable
+* it, and the third at the secant's estimate. That is refined against the nearer
+* of the first two, a fourth cycle runs there, and the result is the secant of
+* the third and fourth. The deck names the charge parameter in the variable
 * search_param (qsig or qtest) and reads the result from threshold_value.
 
 .control
@@ -21,9 +22,12 @@ setplot const
 let m_one   = 0
 let m_two   = 0
 let q_three = 0
+let m_three = 0
+let q_four  = 0
 let q_final = 0
-unlet m_one m_two q_three q_final
+unlet m_one m_two q_three m_three q_four q_final
 unset imbalance_one_value imbalance_two_value threshold_value
+unset q_three_value imbalance_three_value q_four_value
 
 let qe    = 1.602177e-19
 let q_one = $q_cross_value
@@ -80,9 +84,39 @@ print imbalance_three
 let one_nearer = abs(m_one) lt abs(m_two)
 let m_near     = one_nearer * m_one + (1 - one_nearer) * m_two
 let q_near     = one_nearer * q_one + (1 - one_nearer) * q_two
-let q_final    = q_three - imbalance_three * (q_three - q_near) / (imbalance_three - m_near)
+let q_four     = q_three - imbalance_three * (q_three - q_near) / (imbalance_three - m_near)
 let secant_e   = q_three / qe
 print secant_e
+set q_three_value = "$&q_three"
+set imbalance_three_value = "$&imbalance_three"
+set q_four_value = "$&q_four"
+
+* second refinement
+* A threshold far from the latch-input crossing leaves the first two cycles on
+* the curved part of the reading, so the last secant is taken between the two
+* cycles nearest the threshold.
+setplot const
+let q_three = $q_three_value
+let m_three = $imbalance_three_value
+let q_four  = $q_four_value
+alterparam $search_param = $&q_four
+reset
+tran 10n 9.9u
+let common    = (v(xdut.xcore.dn) + v(xdut.xcore.dp)) / (2 * v(vdd))
+let imbalance = v(xdut.xcore.dp) - v(xdut.xcore.dn)
+let size      = abs(imbalance)
+meas tran start_four when common=0.55 fall=1 from=9.79u
+meas tran low_four   when size=0.1 rise=last from=9.79u
+meas tran high_four  when size=0.4 rise=last from=9.79u
+meas tran side_four  find imbalance at=9.89u
+let imbalance_four = (side_four / abs(side_four)) * 0.1 * exp(-(low_four - start_four) * ln(4) / (high_four - low_four))
+print imbalance_four
+* Two cycles within 0.05 e read the same, so the fourth is the result there.
+if abs(q_four - q_three) gt 0.05 * qe
+  let q_final = q_four - imbalance_four * (q_four - q_three) / (imbalance_four - m_three)
+else
+  let q_final = q_four + 0 * imbalance_four
+end
 set threshold_value = "$&q_final"
 alterparam $search_param = 0
 .endc
