@@ -379,3 +379,18 @@ probes of the tails and of the latch nodes dn and dp. The tails and dn and dp
 are now ports of their subcircuits and nets of the core, so they keep one name
 in the schematic and in the extracted netlist.
 
+2.16 Threshold far from the latch-input crossing
+------------------------------------------------
+
+With the 1 um2 latch pair the latch's offset in place reaches about 100 e, so
+at ff_hot_low the threshold of some samples lay more than 80 e from the
+prelude's latch-input crossing. The 8-step bisection of the spread check, whose
+window was centred on that crossing, then never turned in 2 of 5 samples, and
+once the window was centred on the secant's result the secant differed from
+the bisection by up to 3.4 e, because its first two cycles sat on the curved
+part of the regeneration reading (`signoff sim signoff/garpix.toml spread_check
+--corner ff_hot_low --samples 5` on 2026-12-21 at commits cbad194 and 5e43c8c).
+The secant now runs a fourth cycle and takes its result between the two cycles
+nearest the threshold, and the same five samples agree with the bisection
+within 0.94 e (commit 21d92e4). The spread bench takes four full-cycle
+transients a sample in place of three.
