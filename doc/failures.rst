@@ -118,6 +118,10 @@ settle --corner tt` on 2026-12-21, are listed below.
    0.998 us at ff_hot_low and ss_hot_low and 9.8 us at tt, ss_cold and ff_hot
    (`signoff run signoff/garpix.toml` at commit b66e252).
 
+On the extracted core (`make signoff` at commit 21d92e4) settle_us is 0.998 us
+at ff_hot_low and 9.8 us at tt, ss_cold, ff_hot and ss_hot_low, and every node
+but lp and ln is inside its band by the oos2 release.
+
 The latch inputs that still miss at tt, ss_cold and ff_hot differ from the
 3 us reference by 0.6 to 1.2 mV in common mode only, against a band of 0.55 to
 0.66 mV. lp - ln agrees with the 3 us reference within 0.02 mV and with the
@@ -175,8 +179,14 @@ from the 30 run logs of each corner.
      - 0.192 V
      - 0.165 V
 
-The 6 UT aimed for (0.177 V at 70 C) with a three-sigma offset is missed by
-about 10 mV, and 3 of the 60 stage-1 samples fall below it. The budget is set
+On the extracted core (`make headroom` at commit 21d92e4) the means are 0.214
+to 0.215 V (stage 1) and 0.201 to 0.224 V (stage 2), with sigmas of 24 to
+28 mV, so mean less three sigma is 0.141 to 0.142 V and 0.128 to 0.139 V, and
+the least samples are 0.161 V and 0.143 V. The drawn wiring adds about 20 fF to
+each stage-1 output, so stage 1 moves further between ticks 6 and 10 and
+stage 2 stores a larger imbalance. The 6 UT aimed for (0.177 V at 70 C) with a
+three-sigma offset is missed by about 10 mV on the schematic and 35 to 50 mV on
+the extracted core. The budget is set
 by the input levels, which are fixed references: the pair VGS moves by 130 mV
 from ss at 0 C to ff at 70 C, and the tail already sits at its 0.10 V
 saturation voltage at ss_cold, so vreset and vcm cannot move down. Lower-VSG

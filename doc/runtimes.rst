@@ -15,73 +15,77 @@ thread of the 2.0 GHz Xeon of this machine. The figure was read with ngspice's
 rusage from the three cycles of the spread bench, run by
 `signoff sim signoff/garpix.toml spread --corner ss_cold --samples 0` on
 2026-12-21 at commit 2bc54f0, while another sign-off run shared the machine.
-The probe cycle of the charge-gain prelude (7 us) took 1.9 s.
+The probe cycle of the charge-gain prelude (7 us) took 1.9 s. These figures
+are of the first-cut schematic. On the extracted core a spread sample takes
+24 s of wall time (section 2).
 
-The spread bench takes four transients a sample: the probe cycle and three
-full cycles, of which the first two set up the secant and the third refines
-it. The search therefore stays within three full-cycle transients a sample.
+The spread bench takes five transients a sample: the probe cycle and four
+full cycles, of which the first two set up the secant, the third refines it
+and the fourth gives the last secant beside the third (doc/failures.rst,
+section 2.16).
 
 2 Benches
 =========
 
-The table gives the wall time of each ngspice run, one thread each, in the
-sign-off run `signoff run signoff/garpix.toml -j 8` on 2026-12-21 at commit
-2bc54f0, taken from the times of each run's files.
+The table gives the wall time of each ngspice run, one thread each, in
+`make signoff` on 2026-12-21 at commit 21d92e4, with the core extracted from
+its layout, taken from the times of each run's files. The function bench is
+the longest run, because the sequencer in d_cosim sets a short time step
+through the extracted core for 40 us.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - tt
-     - ss_cold
-     - ff_hot
+     - Mean
+     - Longest
      - Total
-   * - spread (mean of 30 samples)
-     - 90
-     - 17.0 s
-     - 17.1 s
-     - 15.9 s
-     - 1497 s
-   * - settle
-     - 3
-     - 60.3 s
-     - 59.9 s
-     - 59.3 s
-     - 180 s
-   * - testmode
-     - 3
-     - 31.1 s
-     - 27.1 s
-     - 26.7 s
-     - 85 s
+   * - spread (30 samples at each corner)
+     - 150
+     - 24.3 s
+     - 29.8 s
+     - 3646 s
    * - function
-     - 3
-     - 19.7 s
-     - 22.6 s
-     - 22.7 s
-     - 65 s
-   * - gain
-     - 3
-     - 12.7 s
-     - 13.1 s
-     - 12.2 s
-     - 38 s
+     - 5
+     - 537 s
+     - 549 s
+     - 2687 s
+   * - settle
+     - 5
+     - 88.7 s
+     - 89.7 s
+     - 444 s
+   * - spread_check (5 samples at ff_hot_low)
+     - 5
+     - 58.7 s
+     - 60.4 s
+     - 293 s
+   * - gain (4 points at each corner)
+     - 20
+     - 14.3 s
+     - 15.5 s
+     - 285 s
+   * - testmode
+     - 5
+     - 36.0 s
+     - 41.1 s
+     - 180 s
    * - noise (at 70 C)
-     - 3
-     - 5.3 s
-     - 4.5 s
-     - 5.3 s
-     - 15 s
+     - 5
+     - 6.3 s
+     - 6.8 s
+     - 31 s
    * - power
      - 1
-     - 12.4 s
-     -
-     -
-     - 12 s
+     - 11.3 s
+     - 11.3 s
+     - 11 s
 
-The runs add up to 1892 s. On 8 cores the whole run took 4 min 11 s of wall
-time and 31 min 10 s of user time.
+The runs add up to about 7,600 s. The spec check of signoff/garpix.toml took
+645 s of wall time on 8 cores, its planted fault 52 s, and the whole of
+`make signoff` (both configurations with their DRC, LVS and faults) 12 min 35 s
+of wall time and 92 min of user time.
 
 3 Check of the threshold search
 ===============================
@@ -91,7 +95,9 @@ single-strobe cycles (spread_search, a 160 e window, 0.625 e resolution) on the
 same five mismatch samples at tt, and compares them sample by sample. On
 2026-12-21 at commit 2bc54f0 the largest difference was 0.60 e (sample 3),
 within the 1 e limit of the check and within the bisection's own resolution.
-The table gives each sample.
+The table gives each sample. The same comparison now runs in every sign-off as
+the spread_check row of signoff/garpix.toml, on five samples at ff_hot_low with
+a limit of 2 e, where the largest difference was 0.94 e at commit 21d92e4.
 
 .. list-table::
    :header-rows: 1
