@@ -9,14 +9,16 @@ garpix Design Review Findings
 1 Findings
 ==========
 
-Before design work the plan was worked through by hand against the
-requirements, in concrete cases at the limits of headroom, range, stability,
-budgets and run time. Twelve faults were found, each with the case that
-fails. The table below gives each finding, the fix taken into the design, the
-bench or run that covers it and its status in this release. Figures in the
-status column come from `signoff run signoff/garpix.toml` on 2026-12-21 at
-commit 2bc54f0, on the schematic, except the gate current of R12, which comes
-from plain ngspice runs of the input pair made the same day.
+The plan was worked through by reading, against the requirements, in concrete
+cases at the limits of headroom, range, stability, budgets and run time, with
+hand calculation and no simulation. Twelve faults were found before design
+work (R1 to R12), four more in the first cut (R13 to R16), five in a second
+reading of the plan (R17 to R21) and three in the amendments (R22 to R24),
+each with the case that fails. The table below gives each finding, the fix
+taken into the design, the bench or run that covers it and its status in this
+release. Unless a row says otherwise, figures come from `make signoff` (both
+configurations in signoff/) on 2026-12-21 at commit 21d92e4, with the core
+extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -29,89 +31,246 @@ from plain ngspice runs of the input pair made the same day.
      - Covered by
      - Status
    * - R1
-     - Noise bandwidth budgeted in the reset configuration. In integration
-       Cc floats into about 10 fF, the poles move to 13 and 22 MHz and the
-       estimate at 70 C is 72 to 94 e.
+     - Noise bandwidth budgeted in the reset configuration. In
+       integration Cc floats into about 10 fF, the poles move to 13 and
+       22 MHz and the estimate at 70 C is 72 to 94 e.
      - blocking
-     - CL1 of 100 to 120 fF on the stage-1 outputs sets the integration
-       pole at 4 to 5 MHz. Stage 2 stays fast.
+     - The stage-1 pole is set for the integration configuration, now by
+       the gate capacitance of the 0.7/14 um diode loads and the drawn
+       wiring rather than a separate CL1, and sits below the 4 to 5 MHz
+       first planned.
      - noise bench (prints both poles and the noise bandwidth)
-     - Closed on the schematic. CL1 is two anti-parallel 10 fF units between the stage-1 outputs, which is enough here. Poles 4.1 to 4.7 and 5.8 to 6.3 MHz, noise bandwidth 4.1 to 4.3 MHz, noise 53 to 59 e at 70 C.
+     - Closed. The poles are 2.1 to 2.3 MHz (stage 1) and 1.9 to 2.2 MHz
+       (stage 2) with a noise bandwidth of 1.6 to 1.8 MHz on the
+       extracted core, and the noise estimate at 70 C is 46.8 to 50.0 e
+       against 70 e.
    * - R2
-     - The bleeder leaves a 17 mV input range. A near-minimum pair puts 11 to
-       16 % of pixels outside it during storage.
+     - The bleeder leaves a 17 mV input range. A near-minimum pair puts
+       11 to 16 % of pixels outside it during storage.
      - major
-     - Both pairs sized for a sigma of 4 mV or less, Cin budgeted at 75 fF.
-     - cin_ff printed by every bench. The 300-sample storage-range run is
-       not made yet.
-     - Open. The pairs are 2.4/0.8 um (1.92 um2, about 4 mV), Cin is 59.6 to 61.5 fF. The storage-range run is not made.
+     - Both pairs sized for a sigma of 4 mV or so, Cin budgeted at 75
+       fF.
+     - `make storage-range` (300 samples at ss, 1.32 V, 0 C), cin_ff
+       printed by every bench
+     - Closed. The stage-1 pair is 4 fingers of 0.6/0.8 um (1.92 um2)
+       and the stage-2 pair 3 fingers (1.44 um2). `make storage-range`
+       on the extracted core gave a largest imbalance of 0.36 of the
+       linear range for stage 1 and 0.70 for stage 2 over 300 samples,
+       so every sample is inside its range. Cin (charge per volt of
+       threshold) is 66 to 70 fF.
    * - R3
      - Miller capacitance at the stage-2 input cuts A12 below 50.
      - blocking
-     - Cc1 of 200 fF, a narrow stage-2 pair, A12 counted as A1 a1 A2 a2.
-     - gain bench (prints A1, a1, A2, a2)
-     - Closed on the schematic. div1 is 0.88 to 0.89 and A12 64.9 to 99.1. The extracted row waits for the layout.
+     - Cc1 large against the stage-2 input, a narrow stage-2 pair, A12
+       counted as A1 a1 A2 a2.
+     - gain bench (prints A1, a1, A2, a2), gain rows of both
+       configurations
+     - Closed on the extracted core. div1 is 0.85 to 0.87 with Cc1 of
+       250 fF against the drawn wiring, and A12 is 54.2 to 90.3 over the
+       20 gain points, 54.2 in `signoff run signoff/garpix_core.toml`
+       too.
    * - R4
-     - The latch offset grows when its inputs hang on Cc2 (charge sharing
-       with the forming channel).
+     - The latch offset grows when its inputs hang on Cc2 (charge
+       sharing with the forming channel).
      - major
-     - CL2 near 30 fF and a small latch pair. The latch offset is measured in
-       place through Cc2.
-     - spread bench (in-place latch). A 30-sample latch bench is not made
-       yet.
-     - Open. CL2 is 20 fF, not 30 fF, and the in-place latch bench is not
-       made.
+     - CL2 near 30 fF and a small latch pair, the latch offset measured
+       in place through Cc2.
+     - spread bench (reads the latch's own regeneration in place). The
+       30-sample latch bench is not made yet.
+     - Open. CL2 is 20 fF and the latch pair 1/1 um. The in-place latch
+       bench comes with the model and is listed.
    * - R5
      - The latch load at the strobe lowers the Cc2 division.
      - major
-     - A1 A2 of at least 90 at ff_hot, A12 measured with the latch loaded as
-       at the strobe.
+     - A12 measured with the latch loaded as at the strobe.
      - gain bench (div2 with the latch on, div2_off beside it)
-     - Closed on the schematic. div2 is 0.78 to 0.82 with the latch on and 0.94 to 0.95 off, A12 64.9 at ff_hot.
+     - Closed. div2 is 0.83 to 0.86 with the latch on and 0.88 to 0.90
+       off, with Cc2 of 150 fF and a 1/1 um latch pair.
    * - R6
-     - No bench measured the charge per volt of threshold, so every row ran
-       near 600 e.
+     - No bench measured the charge per volt of threshold, so every row
+       ran near 600 e.
      - major
      - Every bench measures it in its own run and sets vstep from it.
      - cin_prelude in every bench, charge_gain bench
-     - Closed. Every bench prints cin_ff (59.6 to 61.5 fF) and sets vstep from it.
+     - Closed. Every bench prints cin_ff, 66 to 70 fF on the extracted
+       core, and sets vstep from it.
    * - R7
      - The sequencer had no path to vthr and vtest.
      - major
-     - The sequencer drives thr and inj, and garpix_steps makes the steps.
+     - The sequencer drives thr and inj, and garpix_steps makes the
+       steps.
      - function bench (sequencer in the loop through garpix_steps)
-     - Closed on the schematic. No wrong decision at any corner. The planted sequencer fault is not written yet.
+     - Closed. No wrong decision at any corner. The planted sequencer
+       fault comes with the sequencer's test mode and is listed.
    * - R8
      - Gain at the 1.08 V, 70 C crossing falls to about 46.
      - blocking at a crossing
      - Levels near 0.45 V, tails for 0.12 V, pair VDS of at least 6 UT.
-     - gain bench at the crossings, not run yet
-     - Open. The crossings are not run.
+     - gain row at 1.08 V and 70 C of every corner, `make crossings`
+     - Closed for the gain. A12 is at least 54.2 at 1.08 V and 70 C at
+       every corner, and `make crossings` gave 57.5 to 90.3 at the
+       crossings.
    * - R9
      - Converting test charge with the design Ct reads up to 10 % off.
      - major
      - ct_monitor, converted with its value at the corner.
      - testmode bench (prints the error with the design Ct beside it)
-     - Closed on the schematic. Error 0.002 to 0.13 % with the monitor, 0.04 to 10.2 % with the design Ct.
+     - Closed. Error 0.004 to 0.07 % with the monitor's Ct.
    * - R10
      - The settle figure could not fail, and stage 2 was too slow.
      - major
-     - Band limit moved to stage 1, and each release is delayed until its
-       node is within 0.1 % of a run with 3 us phases.
+     - The bench runs the sequencer's own ticks against two references
+       (R20, R24).
      - settle bench
-     - Closed on the schematic. CL1 is two anti-parallel 10 fF units between the stage-1 outputs, which is enough here. Poles 4.1 to 4.7 and 5.8 to 6.3 MHz, noise bandwidth 4.1 to 4.3 MHz, noise 53 to 59 e at 70 C.0
+     - Open. The figure can now fail, and does. settle_us is 0.998 us at
+       ff_hot_low and 9.8 us at tt, ss_cold, ff_hot and ss_hot_low after
+       three recorded attempts, because the latch inputs differ from the
+       3 us reference in common mode after the threshold step
+       (doc/failures.rst section 1.9). The row stays pending with these
+       figures.
    * - R11
      - The spread search would take most of the CI time.
      - major
      - At most three full-cycle transients a sample.
-     - spread bench, CI time in doc/runtimes.rst, make spread-check
-       against an 8-step bisection on five samples
-     - Closed on the schematic. CL1 is two anti-parallel 10 fF units between the stage-1 outputs, which is enough here. Poles 4.1 to 4.7 and 5.8 to 6.3 MHz, noise bandwidth 4.1 to 4.3 MHz, noise 53 to 59 e at 70 C.1
+     - spread bench, spread_check row, CI time in doc/runtimes.rst
+     - Closed. The spread bench takes four full-cycle transients a
+       sample (doc/failures.rst section 2.16), and the spread_check row
+       agrees within 0.94 e. The CI time is in doc/runtimes.rst.
    * - R12
      - A DC current on the input integrates for 8.8 us.
      - major
-     - The sensor has no resistive return. The pixel's own budget is 0.1 pA
-       at 70 C.
-     - every bench (ideal current pulse). The 0.1 pA and 1 pA runs are not
-       made yet.
-     - Closed on the schematic. CL1 is two anti-parallel 10 fF units between the stage-1 outputs, which is enough here. Poles 4.1 to 4.7 and 5.8 to 6.3 MHz, noise bandwidth 4.1 to 4.3 MHz, noise 53 to 59 e at 70 C.2
+     - The sensor has no resistive return. The pixel's own budget is 0.1
+       pA at 70 C.
+     - every bench (ideal current pulse). The runs with 0.1 pA and 1 pA
+       on the input are not made yet.
+     - Open. The input pair draws 0.2 to 0.6 pA of gate current
+       (doc/failures.rst section 1.8). The leakage runs come with the
+       model and are listed.
+   * - R13
+     - At 1.08 V and 70 C the stage-1 pair kept 76 to 116 mV of VDS and
+       A12 fell to 18, 28 and 50.
+     - blocking
+     - Bleeders that track the actual tail current, loads sized for 6 UT
+       with the stored offset.
+     - ff_hot_low and ss_hot_low corners, gain row at 20 points, pair
+       VDS printed by the gain bench, `make headroom`
+     - Closed for the gain, open for the headroom target. Pair VDS at
+       storage is 0.22 to 0.26 V at 1.08 V and 70 C without mismatch,
+       and mean less three sigma is 0.165 to 0.168 V in `make headroom`
+       against the 6 UT (0.177 V) aimed for, which is listed
+       (doc/failures.rst section 1.10).
+   * - R14
+     - A 100 ke hit left a stage-1 output at the rail, and settling took
+       1.6 to 2.0 us.
+     - major
+     - An eq phase from tick 0 to tick 1.
+     - settle bench
+     - Closed for the recovery. A hit's memory on the latch inputs at
+       the strobe is 0.25 mV on the schematic, about 1 e, against 2.3 mV
+       before the fix.
+   * - R15
+     - The input leakage ramp read as settling at ff_hot.
+     - major
+     - The ramp is fitted and removed in the stretched reference.
+     - settle bench and its drift test
+     - Closed. A stand-in whose input drifts at 1 mV/us reads the same
+       settle time as one that does not.
+   * - R16
+     - The tail did not track the bleeder reference, which moved A12
+       from 18 to 133.
+     - blocking
+     - A replica tail in garpix_bias held at the stage tail level by a
+       pair finger gated at vreset.
+     - gain row at its 20 points
+     - Closed. The bias has no loop, so it has no start-up or stability
+       bench. A12 is 54.2 to 90.3 at the 20 points, against 18 to 133 in
+       the first cut.
+   * - R17
+     - A secant on the latch-input differential cannot see the latch's
+       own offset.
+     - major
+     - The spread bench reads the latch's own regeneration, and a row
+       compares it with an 8-step search of counted decisions.
+     - spread_check row (5 samples at ff_hot_low, at most 2 e)
+     - Closed. The largest difference over five samples at ff_hot_low is
+       0.94 e against 2 e.
+   * - R18
+     - The charge per volt of threshold leaves out the Miller charge, so
+       the noise estimate read 12 to 15 % low.
+     - major
+     - The latch-input noise is referred through the latch-input change
+       per electron with vthr fixed.
+     - noise bench (prints cin_ff and csig_ff)
+     - Closed. csig_ff is 76.7 to 77.2 fF and cin_ff 66.2 to 69.7 fF on
+       the extracted core, and the estimate uses csig_ff.
+   * - R19
+     - A spread judged on the schematic misses the layout's loss of A12.
+     - major
+     - garpix.toml gives the core its layout, so every row simulates the
+       extracted core.
+     - every row of garpix.toml, whose note no longer names garpix_core
+       among the schematic blocks
+     - Closed. The note of `signoff run signoff/garpix.toml` names only
+       garpix_steps, garpix_bias, garpix_drivers, garpix_input and
+       ct_monitor as simulated from their netlists. The spread row on
+       the extracted core is 32.8 to 51.2 e against 80 e.
+   * - R20
+     - A sum of phase times can pass while the sequencer gives oos2 only
+       0.4 us.
+     - major
+     - The bench runs the sequencer's own ticks and watches the latch
+       inputs to the strobe.
+     - settle bench and its stage-2 stand-in (0.6 us in the 0.4 us phase
+       must fail)
+     - Closed in the bench. The row is open (R10).
+   * - R21
+     - The S-curve scan has no way to change the threshold or know that
+       it has changed.
+     - major
+     - A step index with a request and ready handshake, counting from
+       the first full cycle after ready.
+     - the sequencer's self-checking bench, not written yet
+     - Open. The scan is not built yet and is listed.
+   * - R22
+     - Shorting the two outputs alone leaves the common mode far from
+       balance, and its fall moves the floating input.
+     - major
+     - Clamp diodes between each stage's outputs keep the common mode
+       within about 50 mV of balance during a hit, and eq shorts the
+       outputs for the first tick.
+     - settle bench (watches the bias lines and the stage outputs)
+     - Closed for the memory of the hit. The clamps hold each stage's
+       outputs within about 0.3 V of each other, so no node reaches a
+       rail, and the bias lines are inside their band by 0.6 to 0.7 us.
+   * - R23
+     - With a tracking tail, ss at 1.08 V and 70 C loses headroom, about
+       3.6 UT and A12 near 40.
+     - major
+     - 6 UT with the stored offset at all three 1.08 V, 70 C points,
+       levels moved or the pair lengthened if needed.
+     - gain row at ss_hot_low, `make headroom`
+     - Open for the headroom target. The gain row holds at ss_hot_low
+       (59.1 at 1.08 V and 70 C), and mean less three sigma of the pair
+       VDS is 0.165 V there against 0.177 V.
+   * - R24
+     - A reference taken after an empty cycle with the same phases
+       cancels the cycle's own settling.
+     - major
+     - Two references, the same ticks after an empty cycle and phases of
+       3 us with the leakage ramp removed.
+     - settle bench and its slow-CL1 stand-in (must fail)
+     - Closed in the bench. The row is open (R10).
+
+2 Items checked and found sound
+===============================
+
+The first reading found these sound: power (4.8 uW static, under 0.05 uW
+dynamic), the threshold sign, the release order and what each release stores,
+Q = dv x Ct, hit sampling at tick 100 under the SR latch, leakage of floating
+nodes at 70 C, recovery from 10 ke and 100 ke inputs (R14 later showed the
+100 ke recovery too slow), transmission-gate resistance at 1.08 V, a StrongARM
+decision in nanoseconds, mode changes and the 4 sin^2 weighting of the double
+sampling. The reading of the amendments found the replica bias free of any
+loop or second stable state, the rst kick and the eq injection stored to about
+1 e, power near 4.8 uW (5.3 uW is measured with stage 2 at 2 uA) and the CI
+time near 8 minutes on 8 cores (doc/runtimes.rst gives the measured time).

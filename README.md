@@ -10,6 +10,13 @@ SystemVerilog sequencer runs the cycle and counts the hits. Offsets are removed
 by output-offset storage on series capacitors, so the threshold spread before
 trim is set by the latch offset divided by the pre-amplifier gain A12.
 
+Each stage is an NMOS pair with diode-connected PMOS loads, and PMOS bleeders
+carry 3/4 of each branch current. The bleeders take their bias from a replica
+of one tail unit whose drain is held at the stage-1 tail level, so they track
+the real tail current at every corner. Clamp diodes between the outputs of
+each stage keep a large hit from driving an output to the rail, and an eq
+switch shorts the outputs for the first tick of every cycle.
+
 ## 1 Block diagram
 
 ```
@@ -18,44 +25,52 @@ trim is set by the latch offset divided by the pre-amplifier gain A12.
                   =Ct                      |
                    |           +-----------+--+      Cc1        +---------+      Cc2       +------------+
   electrode -- in -+---------->| stage 1      |o1p --||--+ i2p ->| stage 2 |o2p --||--+ lp ->| StrongARM  |
-  (50 fF)          |           | 2.0 uA, CL1  |o1n --||--+ i2n ->| 1.5 uA  |o2n --||--+ ln ->| + SR latch |--> hit
-                 reset         +--------------+          |       +---------+          |      +-----+------+
-                   |                                oos1 to vcm                  oos2 to vcml       |
+  (50 fF)          |           | 2.0 uA       |o1n --||--+ i2n ->| 2.0 uA  |o2n --||--+ ln ->| + SR latch |--> hit
+                 reset         | clamp, eq    |  250 fF  |       | clamp,eq|  150 fF  |      +-----+------+
+                   |           +--------------+     oos1 to vcm  +---------+     oos2 to vcml      |
                  vreset                                                                           strobe
 ```
 
-The cycle has 100 ticks of 100 ns. The input reset opens at tick 3, the
-stage-2 input switches at tick 6 and the latch input switches at tick 10, so
-the kTC noise and injection of each switch are stored by the stage after it.
-The threshold line steps from vref to vref_hi at tick 11, the sensor charge
-integrates, and the latch is strobed at tick 98.
+The cycle has 100 ticks of 100 ns. The eq switches open at tick 1, the input
+reset at tick 3, the stage-2 input switches at tick 6 and the latch input
+switches at tick 10, so the kTC noise and injection of each switch are stored
+by the stage after it. The threshold line steps from vref to vref_hi at tick
+11, the sensor charge integrates, and the latch is strobed at tick 98.
 
 ## 2 Results
 
-The table below gives every row of the specification, each from the schematic
-(transistors with junction areas and estimated wire loads, no layout yet), as
-made by `signoff run signoff/garpix.toml` on 2026-12-21 at commit 2bc54f0.
-Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and
-ff_hot (ff, 1.32 V, 70 C, passives bcs).
+The table below gives every row of the specification at the five corners, as
+made by `signoff run signoff/garpix.toml` on 2026-12-21 at commit 21d92e4.
+The core (both stages, Cc1, Cc2, their switches and the latch) is simulated
+from its drawn and extracted layout (capacitance only), and the bias, drivers,
+input and selectors from their schematics with junction areas and estimated
+wire loads. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives
+wcs), ff_hot (ff, 1.32 V, 70 C, passives bcs), ff_hot_low (ff, 1.08 V, 70 C,
+passives bcs) and ss_hot_low (ss, 1.08 V, 70 C, passives wcs). The gain row
+is the worst of the four supply and temperature extremes of each corner's
+process, and the noise row is at 70 C.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Threshold spread at 500 e before trim, sigma of 30 mismatch samples | at most 80 e | 17.9 e | 15.9 e | 20.9 e | met |
-| Input-referred noise at 70 C, estimate from .noise and kTC | at most 70 e | 53.3 e | 58.8 e | 53.6 e | met |
-| Pre-amplifier gain A12 at the decision | at least 50 | 79.2 | 99.1 | 64.9 | met |
-| Reset and offset sampling settled to 0.1 % | at most 1 us | 1.85 us | 2.13 us | 3.20 us | missed, pending |
-| Whole pixel with the sequencer, wrong decisions of 3 cycles | 0 | 0 | 0 | 0 | met |
-| Test-mode threshold against direct injection | at most 10 % | 0.03 % | 0.002 % | 0.13 % | met |
-| Pixel power | at most 10 uW | 4.75 uW | | | met |
-| Model 50 % point against the transistors | at most 15 e | | | | not built, pending |
-| Sequencer testbench, reset test and stock flow | 0 failures, no negative slack | | | | not built, pending |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | ss_hot_low | Status |
+|---|---|---|---|---|---|---|---|
+| Threshold spread at 500 e before trim, sigma of 30 mismatch samples | at most 80 e | 33.7 e | 32.8 e | 37.0 e | 51.2 e | 40.4 e | met |
+| Input-referred noise at 70 C, estimate from .noise and kTC | at most 70 e | 48.3 e | 49.8 e | 46.8 e | 50.0 e | 49.8 e | met |
+| Pre-amplifier gain A12 at the decision, worst of 4 points | at least 50 | 56.9 | 59.1 | 54.2 | 54.2 | 59.1 | met |
+| Reset and offset sampling settled to 0.1 % | at most 1 us | 9.8 us | 9.8 us | 9.8 us | 0.998 us | 9.8 us | missed, pending |
+| Whole pixel with the sequencer, wrong decisions of 3 cycles | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Test-mode threshold against direct injection | at most 10 % | 0.022 % | 0.021 % | 0.070 % | 0.004 % | 0.027 % | met |
+| Pixel power | at most 10 uW | 5.32 uW | | | | | met |
+| Secant threshold against an 8-step bisection, 5 samples (project row) | at most 2 e | | | | 0.94 e | | met |
+| Model 50 % point against the transistors | at most 15 e | | | | | | not built, pending |
+| Sequencer testbench, reset test and stock flow | 0 failures, no negative slack | | | | | | not built, pending |
 
-The stretch rows are a spread of 40 e, met with 20.9 e at ff_hot, and a noise of
-50 e, missed with 58.8 e at ss_cold.
+Of the stretch rows, the spread of 40 e is missed at ff_hot_low (51.2 e) and ss_hot_low (40.4 e) and met at the other corners, and the noise of
+50 e is missed by 0.01 e at ff_hot_low (50.0 e) and met at the other corners. The drawn core is 51.2 um by 257.9 um
+(13,216 um2), with DRC clean and LVS matched in `signoff run
+signoff/garpix_core.toml`, whose extracted gain row gives 54.2 at worst.
 
-Pixel area is not reported yet, because the core is not drawn. Rows that are not
-met, and parts that are not built, are listed with their reasons in
-signoff/pending, which CI prints.
+Rows that are not met, and parts that are not built, are listed with their
+reasons in signoff/pending, which CI prints. The settle row is missed after
+three recorded attempts (doc/failures.rst, section 1.9).
 
 ## 3 Sign-off
 
@@ -66,16 +81,27 @@ Only its last line `SIGNOFF PASS` is signed off. A run that ends in
 
 ## 4 Use
 
-`make` builds the sequencer for ngspice's d_cosim and runs the whole pixel with
-the sequencer at the typical corner, printing whether the 1000 e cycle was
-counted and the empty cycles were not.
+`make` draws the core, builds the sequencer for ngspice's d_cosim and runs the
+whole pixel with the sequencer at the typical corner, printing whether the
+1000 e cycle was counted and the empty cycles were not.
 
 `make test` runs the project's own tests (the bench measure code on
 behavioural stand-ins) and then `signoff run` on every configuration in
 signoff/.
 
-The tools used are ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 and
-`signoff`, with the IHP SG13G2 kit under `$PDK_ROOT`.
+The longer records are make targets, whose results are kept in doc/.
+
+| Target | Record |
+|---|---|
+| `make layout`, `make layout-check`, `make layout-plot` | the core's GDS in build/, its DRC and LVS, and doc/garpix_core_layout.png |
+| `make crossings` | the shortest benches at the crossings of the ranges (doc/crossings.rst) |
+| `make storage-range` | stage imbalance at storage against the linear range, 300 samples |
+| `make headroom` | lower-side pair VDS at storage, 30 samples at the low-supply hot corners |
+| `make spread-check` | the spread bench against an 8-step bisection on five samples |
+
+The tools used are ngspice 45 with d_cosim, Icarus Verilog 13, KLayout 0.30
+with the kit's PCells, Python 3 and `signoff`, with the IHP SG13G2 kit under
+`$PDK_ROOT`.
 
 ## 5 Contents
 
@@ -84,9 +110,10 @@ The source folders are listed in the table below.
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, garpix_pixel.spice on top |
+| layout/ | the klayout.db script that draws garpix_core, and its plot |
 | rtl/ | sequencer and its d_cosim wrapper |
-| bench/ | ngspice testbenches and their shared measure includes |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | tests of the measure code, with stand-in decks in tests/cases |
+| bench/ | ngspice testbenches, their shared measure includes, and records.toml for the long records |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| tests/ | tests of the measure code with stand-in decks in tests/cases, and the planted faults in tests/faults |
 | scripts/ | comparison of the threshold search against a bisection |
-| doc/ | design review findings, design failures, run times |
+| doc/ | design review findings, design failures, crossings, run times, layout plot |
