@@ -13,8 +13,9 @@
 Xstage1 in   vthr o1p  o1n  tail1 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u
 
 * The band limit of the integration configuration is the gate capacitance of
-* the diode loads, about 50 fF on each output, which puts the stage-1 pole near
-* 5 MHz once Cc1 floats. A separate CL1 only slowed the reset settling.
+* the diode loads, about 50 fF on each output, with the drawn wiring, which puts
+* the stage-1 pole near 2 MHz once Cc1 floats. A separate CL1 only slowed the
+* reset settling.
 
 * clamp and equalizer
 * A hit drives one output to vdd, where only a quarter of the branch current
@@ -30,7 +31,7 @@ Xcln1   o1n  o1n  o1p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps
 * Stage-1 offset storage
 * ------------------------------------------------------------------------------
 
-Xcc1p   i2p  o1p  cap_cmim w=12.85u l=12.85u  $ 250 fF against about 17 fF of stage-2 input and 15 fF of drawn wiring, division near 0.89
+Xcc1p   i2p  o1p  cap_cmim w=12.85u l=12.85u  $ 250 fF against the stage-2 input and about 18 fF of drawn wiring, division 0.85 to 0.87
 Xcc1n   i2n  o1n  cap_cmim w=12.85u l=12.85u  $ matches Xcc1p
 
 Xs1pn   i2p  oos1a vcm  vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ low resistance at 1.08 V, or Cgd of stage 2 makes an inductive output
@@ -56,7 +57,7 @@ Xcln2   o2n  o2n  o2p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps
 * Stage-2 offset storage
 * ------------------------------------------------------------------------------
 
-Xcc2p   lp   o2p  cap_cmim w=9.94u l=9.94u   $ 150 fF against the latch pair at the strobe and 12 fF of drawn wiring, division near 0.86
+Xcc2p   lp   o2p  cap_cmim w=9.94u l=9.94u   $ 150 fF against the latch pair at the strobe and about 15 fF of drawn wiring, division 0.83 to 0.86
 Xcc2n   ln   o2n  cap_cmim w=9.94u l=9.94u   $ matches Xcc2p
 
 Xs2pn   lp   oos2a vcml vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ small, its injection is not cancelled

@@ -12,13 +12,13 @@
 * input pair
 Xinp   outn inp  tail vss sg13_lv_nmos w={npair*0.6u} l=0.8u ng={npair}
 +      as={0.6u*(0.34u+(npair-1)/2*0.38u)} ad={0.6u*(0.34u+(npair-1)/2*0.38u)}
-+      ps={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ fingers of 0.6 um at 0.25 uA each as the replica in garpix_bias, 4 fingers give 1.92 um2 and 4 mV
++      ps={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ fingers of 0.6 um like the replica in garpix_bias, 4 fingers give 1.92 um2 and about 4 mV
 Xinn   outp inn  tail vss sg13_lv_nmos w={npair*0.6u} l=0.8u ng={npair}
 +      as={0.6u*(0.34u+(npair-1)/2*0.38u)} ad={0.6u*(0.34u+(npair-1)/2*0.38u)}
 +      ps={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ matches Xinp
 
 * diode loads
-Xloadn outn outn vdd  vdd sg13_lv_pmos w={wload} l={lload} ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ gm/Id near 6 at a quarter of the branch current, 0.7 um wide to stay clear of the narrow-width rise of VSG, short enough for a 0.12 us reset time constant
+Xloadn outn outn vdd  vdd sg13_lv_pmos w={wload} l={lload} ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ gm/Id near 6 at a quarter of the branch current, 0.7 um wide to stay clear of the narrow-width rise of VSG, 14 um long so its gate adds only about 50 fF
 Xloadp outp outp vdd  vdd sg13_lv_pmos w={wload} l={lload} ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ matches Xloadn
 
 * bleeders
