@@ -130,9 +130,11 @@ a limit of 2 e, where the largest difference was 0.94 e at commit 21d92e4.
 4 Continuous integration
 ========================
 
-`.ci/run` on a clean clone of commit db4a25e, with an empty HOME and CI=true,
-took 242 s on this 8-core machine on 2026-12-21 (29 min of user time), and
-207 s on commit f88d9fb. Of this, the tests of the measure code took 4 to 6 s
-and the sign-off run the rest. On a
-2-core machine the sign-off run is expected to take about four times as long,
-near 16 minutes.
+`.ci/run` on a clean clone of commit 00b3093, with an empty HOME and CI=true, took
+819 s on this 8-core machine on 2026-12-21. The tests of the measure code took
+about 7 s, the spec check of signoff/garpix.toml 710 s and its planted fault
+47 s, and signoff/garpix_core.toml with its DRC, LVS, extracted gain row and
+fault about 60 s. The function bench on the extracted core sets the length of
+the run (section 2). On a 2-core machine the sign-off is expected to take
+about four times as long, near 55 minutes, which is within the 120 minutes of a
+CI run.
