@@ -10,7 +10,7 @@
 * Stage 1
 * ------------------------------------------------------------------------------
 
-Xstage1 in   vthr o1p  o1n  tail1 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u
+Xstage1 in   vthr o1p  o1n  tail1 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u  $ 2 uA, a 1.92 um2 pair for a stored offset inside the linear range
 
 * The band limit of the integration configuration is the gate capacitance of
 * the diode loads, about 50 fF on each output, with the drawn wiring, which puts
@@ -43,7 +43,7 @@ Xs1np   i2n  oos1b vcm  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p p
 * Stage 2
 * ------------------------------------------------------------------------------
 
-Xstage2 i2p  i2n  o2p  o2n  tail2 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=3 wload=0.7u lload=14u
+Xstage2 i2p  i2n  o2p  o2n  tail2 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=3 wload=0.7u lload=14u  $ 2 uA for a fast reset, three fingers keep the input small against Cc1
 
 Xcl2p   o2p  vss  cap_cmim w=3.60u l=3.60u   $ 20 fF, keeps the latch charge sharing near 0.6 without slowing the reset much more
 Xcl2n   o2n  vss  cap_cmim w=3.60u l=3.60u   $ matches Xcl2p
