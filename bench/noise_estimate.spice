@@ -98,6 +98,7 @@ alter vref_s acmag = 1
 save all
 noise v(xdut.xcore.lp, xdut.xcore.ln) vref_s dec 200 100 1g
 setplot previous
+wrdata noise_density.txt onoise_spectrum
 let f   = frequency
 let s   = onoise_spectrum^2
 let w   = (f lt 1e6) * 4 * sin(pi * f * 8.8e-6)^2 + (f ge 1e6) * 2

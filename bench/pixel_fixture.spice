@@ -45,9 +45,12 @@ ibias_s  vdd ibias 0.25u
 xsteps   vref vref_hi thr vthr vtest_lo vtest_hi inj vtest vdda 0 garpix_steps
 
 * electrode and sensor
-* The sensor is an ideal current pulse with no resistive return.
+* The sensor is an ideal current pulse with no resistive return. ileak is a
+* sensor dark current, zero except in the leakage records.
+.param ileak = 0
 cdet     in 0 50f
 isensor  0 in pulse(0 {qsig/2u} {tsig} 10n 10n {2u - 10n} 1)
+idark    0 in dc {ileak}
 
 * pixel
 xdut     in ibias vreset vcm vcml vthr vtest rst eq oos1 oos2 strobe hit vdd 0 garpix_pixel

@@ -12,7 +12,9 @@
 * it, and the third at the secant's estimate. That is refined against the nearer
 * of the first two, a fourth cycle runs there, and the result is the secant of
 * the third and fourth. The deck names the charge parameter in the variable
-* search_param (qsig or qtest) and reads the result from threshold_value.
+* search_param (qsig or qtest) and reads the result from threshold_value. The
+* latch-input difference 10 ns before the strobe of the last two cycles is kept
+* in pre_three_value and pre_four_value.
 
 .control
 
@@ -27,7 +29,7 @@ let q_four  = 0
 let q_final = 0
 unlet m_one m_two q_three m_three q_four q_final
 unset imbalance_one_value imbalance_two_value threshold_value
-unset q_three_value imbalance_three_value q_four_value
+unset q_three_value imbalance_three_value q_four_value pre_three_value pre_four_value
 
 let qe    = 1.602177e-19
 let q_one = $q_cross_value
@@ -79,6 +81,8 @@ meas tran start_three when common=0.55 fall=1 from=9.79u
 meas tran low_three   when size=0.1 rise=last from=9.79u
 meas tran high_three  when size=0.4 rise=last from=9.79u
 meas tran side_three  find imbalance at=9.89u
+let latch_in  = v(xdut.xcore.lp) - v(xdut.xcore.ln)
+meas tran pre_three   find latch_in at=9.79u
 let imbalance_three = (side_three / abs(side_three)) * 0.1 * exp(-(low_three - start_three) * ln(4) / (high_three - low_three))
 print imbalance_three
 let one_nearer = abs(m_one) lt abs(m_two)
@@ -89,6 +93,7 @@ let secant_e   = q_three / qe
 print secant_e
 set q_three_value = "$&q_three"
 set imbalance_three_value = "$&imbalance_three"
+set pre_three_value = "$&pre_three"
 set q_four_value = "$&q_four"
 
 * second refinement
@@ -109,6 +114,8 @@ meas tran start_four when common=0.55 fall=1 from=9.79u
 meas tran low_four   when size=0.1 rise=last from=9.79u
 meas tran high_four  when size=0.4 rise=last from=9.79u
 meas tran side_four  find imbalance at=9.89u
+let latch_in  = v(xdut.xcore.lp) - v(xdut.xcore.ln)
+meas tran pre_four   find latch_in at=9.79u
 let imbalance_four = (side_four / abs(side_four)) * 0.1 * exp(-(low_four - start_four) * ln(4) / (high_four - low_four))
 print imbalance_four
 * Two cycles within 0.05 e read the same, so the fourth is the result there.
@@ -118,5 +125,6 @@ else
   let q_final = q_four + 0 * imbalance_four
 end
 set threshold_value = "$&q_final"
+set pre_four_value = "$&pre_four"
 alterparam $search_param = 0
 .endc

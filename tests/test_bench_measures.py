@@ -242,6 +242,18 @@ class TestThresholdSecant(unittest.TestCase):
         self.assert_clean(run)
         self.assert_threshold(run)
 
+    def test_input_leak(self):
+        # 0.5 pA leaves the input from 1 us, 27.5 e by the strobe at 9.8 us. The
+        # prelude's empty cycle takes the drift out of the charge per volt, and
+        # the threshold rises by the leaked charge.
+        run = run_deck("threshold_leaky_input.sp")
+        self.assert_clean(run)
+        leak_e = 0.5e-12 * (9.8e-6 - 1.0e-6) / QE
+        self.assertLess(abs(run.value("cin_ff") / 60.0 - 1), CIN_TOLERANCE)
+        self.assertAlmostEqual(run.value("drift_e"), -0.5e-12 * (6.9e-6 - 1.05e-6) / QE, delta=0.5)
+        self.assertAlmostEqual(run.last("threshold_e"), expected_threshold_e("threshold_linear.sp") + leak_e,
+                               delta=THRESHOLD_TOLERANCE_E)
+
     def check_test_mode(self, deck):
         # The stand-in's Ct is CT_RATIO times the design Ct. Converted with the
         # monitor, the test charge at threshold equals the direct one, and
@@ -305,9 +317,13 @@ class TestSearchDifference(unittest.TestCase):
         run = run_deck(deck)
         self.assertEqual(run.errors(), [], deck)
         self.assertAlmostEqual(run.value("threshold_e"), expected_threshold_e(deck), delta=SEARCH_TOLERANCE_E)
-        self.assertAlmostEqual(run.value("search_e"),
-                               expected_search_e(deck, run.value("threshold_e")),
-                               delta=SEARCH_TOLERANCE_E)
+
+        # The window is centred on the secant, which lies within a thousandth
+        # of an electron of the threshold, so the last step may fall on either
+        # side of it. Either way the result is half a step from the threshold.
+        half_step_e = SEARCH_WINDOW_E / 2 ** SEARCH_STEPS
+        self.assertAlmostEqual(run.value("search_e"), expected_threshold_e(deck),
+                               delta=half_step_e + SEARCH_TOLERANCE_E)
         self.assertLess(run.value("difference_e"), 0.625)
 
     def test_window_on_the_crossing_misses(self):
