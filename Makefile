@@ -7,11 +7,16 @@ IVERILOG ?= iverilog
 PYTHON   ?= python3
 CORNER   ?= tt
 
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/garpix_seq.sv
 COSIM    := rtl/garpix_seq_cosim.sv
 
-.PHONY: all rtl function test signoff layout layout-plot layout-check spread-check crossings storage-range headroom clean
+.PHONY: all rtl function test signoff layout layout-plot layout-check spread-check crossings storage-range headroom \
+        model-spread model-range model-curve clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pixel with the sequencer at one corner
@@ -114,6 +119,35 @@ headroom: rtl layout
 	$(SIGNOFF) sim bench/records.toml headroom --corner ff_hot_low,ss_hot_low -j 3 \
 	  --out build/sim/headroom > build/headroom.log
 	@grep "^row" build/headroom.log
+
+# ------------------------------------------------------------------------------
+# Model records
+# ------------------------------------------------------------------------------
+# The model's spread over 300 latch samples at the corner of the worst spread,
+# its threshold from 200 e to 3000 e at tt, and its S-curve at every corner.
+
+MODEL_CORNERS := tt ss_cold ff_hot ff_hot_low ss_hot_low
+
+model-spread: rtl layout
+	@mkdir -p build/records
+	$(SIGNOFF) sim bench/records.toml model_spread --corner ff_hot_low \
+	  --out build/records/model_spread > build/records/model_spread.log
+	@grep -h "^model_spread" build/records/model_spread.log
+
+model-range: rtl layout
+	@mkdir -p build/records
+	$(SIGNOFF) sim bench/records.toml model_range --corner tt \
+	  --out build/records/model_range > build/records/model_range.log
+	@grep -h "^model_range" build/records/model_range.log
+
+model-curve: rtl layout
+	@mkdir -p build/records
+	$(SIGNOFF) sim bench/records.toml model_curve --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 5 \
+	  --out build/records/model_curve > build/records/model_curve.log
+	@for corner in $(MODEL_CORNERS); do \
+	  cp build/records/model_curve/spec/model_curve/$$corner/scurve.csv build/records/scurve_model_$$corner.csv; \
+	done
+	@grep -h "^model_curve" build/records/model_curve.log
 
 clean:
 	rm -rf build

@@ -275,6 +275,26 @@ def evaluate(blocks):
     return result, q50, sigma_e
 
 
+def threshold_range(corner, blocks, settings):
+    """Model threshold at each setting against the transistors' secant.
+
+    The model keeps the residue and the latch offset of the 500 e setting, so
+    the record shows how far the threshold stays a straight line in the step.
+    """
+    charge = blocks["charge"]
+    cq = charge["cin_ff"] * 1e-15
+    per_electron = model.volts_per_electron(blocks["gain"], blocks["noise"].csig)
+    rows = []
+    for setting_e in settings:
+        prelude = {"cin_prelude.spice": setting_block(setting_e)
+                   + (BENCH / "cin_prelude.spice").read_text().splitlines()}
+        latch, _ = corner.bench(f"setting_{setting_e:g}", "latch_offset.sp", LATCH_FIGURES, replace=prelude)
+        threshold = model.Threshold(cq, model.setting_vstep(setting_e, cq), blocks["residual"],
+                                    blocks["latch"]["latch_offset_uv"] * 1e-6)
+        rows.append((setting_e, model.threshold_e(threshold, per_electron), latch["threshold_e"]))
+    return rows
+
+
 def write_scurve(path, q50, sigma_e, points=81):
     lines = ["charge_e,probability"]
     for index in range(points):
@@ -288,6 +308,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=30, help="mismatch samples of the latch bench")
     parser.add_argument("--setting", type=float, default=500, help="threshold setting in electrons")
     parser.add_argument("--jobs", type=int, default=1, help="mismatch samples run at once, one thread each")
+    parser.add_argument("--settings", default="", help="comma-separated settings in electrons for the threshold record")
     args = parser.parse_args(argv)
 
     try:
@@ -299,8 +320,11 @@ def main(argv=None):
         return 2
 
     try:
-        blocks = measure(Corner(folder, header, netlist), args.samples, args.setting, args.jobs)
+        settings = [float(text) for text in args.settings.split(",") if text.strip()]
+        corner = Corner(folder, header, netlist)
+        blocks = measure(corner, args.samples, args.setting, args.jobs)
         result, q50, sigma_e = evaluate(blocks)
+        ranges = threshold_range(corner, blocks, settings)
     except (BenchError, ValueError, ZeroDivisionError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -309,6 +333,11 @@ def main(argv=None):
     print(f"setting_e = {args.setting:g}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    for setting_e, model_e, transistors_e in ranges:
+        tag = f"{setting_e:g}".replace(".", "p")
+        print(f"model_{tag}_e = {model_e:.6g}")
+        print(f"transistors_{tag}_e = {transistors_e:.6g}")
+        print(f"difference_{tag}_e = {model_e - transistors_e:.6g}")
     print("noise_e is an estimate from .noise, as in the noise bench")
     return 0
 
