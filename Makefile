@@ -15,8 +15,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/garpix_seq.sv
 COSIM    := rtl/garpix_seq_cosim.sv
 
-.PHONY: all rtl function test signoff layout layout-plot layout-check spread-check crossings storage-range headroom \
-        model-spread model-range model-curve clean
+.PHONY: all rtl function sequencer flow test signoff layout layout-plot layout-check spread-check crossings \
+        storage-range headroom model-spread model-range model-curve late-hit plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pixel with the sequencer at one corner
@@ -37,6 +37,20 @@ function: rtl layout
 	grep -q "decision_2=" build/function.log || { echo "the function bench printed no decisions"; exit 1; }; \
 	sed -n 's/.*decision_1=\([0-9.]*\), decision_2=\([0-9.]*\), decision_3=\([0-9.]*\), errors=\([0-9.]*\).*/hits counted: empty cycle \1, 1000 e cycle \2, empty cycle \3 (wrong decisions: \4)/p' build/function.log | head -n 1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Sequencer benches and flow
+# ------------------------------------------------------------------------------
+# The flow runs in build/flow and takes about 5 minutes on two cores.
+
+NUM_CORES ?= 2
+
+sequencer:
+	scripts/sequencer_sim.sh tb/garpix_seq_tb.sv failures
+	scripts/sequencer_sim.sh tb/garpix_seq_reset_tb.sv unknown_outputs
+
+flow:
+	NUM_CORES=$(NUM_CORES) flow/run_flow.sh
 
 # ------------------------------------------------------------------------------
 # Layout of the core
@@ -148,6 +162,48 @@ model-curve: rtl layout
 	  cp build/records/model_curve/spec/model_curve/$$corner/scurve.csv build/records/scurve_model_$$corner.csv; \
 	done
 	@grep -h "^model_curve" build/records/model_curve.log
+
+# Threshold charge against the pulse's arrival, at the slowest corner.
+
+late-hit: rtl layout
+	@mkdir -p build/records
+	$(SIGNOFF) sim bench/records.toml late_hit --corner tt,ss_cold -j 2 \
+	  --out build/records/late_hit > build/records/late_hit.log
+	@grep -h "^late_hit" build/records/late_hit.log
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# Gain at the four supply and temperature extremes of every corner, noise at
+# 70 C, the settle waveforms at ss_cold and the model S-curve at tt, drawn
+# into doc/ by scripts/plot_datasheet.py. Each run's command is kept beside its
+# output for the plot's footer.
+
+PLOT_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ss_hot_low
+PLOT_gain    := $(SIGNOFF) sim signoff/garpix.toml gain --corner $(PLOT_CORNERS) --at vdd=1.08,1.32 --at temp=0,70 -j 2 --out build/plots/gain
+PLOT_noise   := $(SIGNOFF) sim signoff/garpix.toml noise --corner tt --out build/plots/noise
+PLOT_settle  := $(SIGNOFF) sim signoff/garpix.toml settle --corner ss_cold --out build/plots/settle
+
+# signoff sim exits 1 on a missed row as on a failed run, and the settle row
+# is missed at ss_cold. A failed run leaves its row not measured, so that and
+# an exit status above 1 stop the target.
+plot_bench = rm -rf build/plots/$(1); status=0; $(PLOT_$(1)) > build/plots/$(1).log 2>&1 || status=$$?; \
+	grep "^row" build/plots/$(1).log; \
+	if [ $$status -gt 1 ] || ! grep -q "^row " build/plots/$(1).log || grep -q "^row .*, not measured" build/plots/$(1).log; then \
+	  echo "plots: the $(1) bench failed, see build/plots/$(1).log" >&2; exit 1; \
+	fi; \
+	echo '$(PLOT_$(1))' > build/plots/$(1)/command.txt
+
+plots: rtl layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { \
+	  echo "plots: matplotlib is not installed for $(PYTHON); install it with $(PYTHON) -m pip install matplotlib" >&2; exit 1; }
+	$(MAKE) model-curve layout-plot
+	@mkdir -p build/plots
+	@$(call plot_bench,gain)
+	@$(call plot_bench,noise)
+	@$(call plot_bench,settle)
+	$(PYTHON) scripts/plot_datasheet.py --gain build/plots/gain --noise build/plots/noise \
+	  --settle build/plots/settle --records build/records --out doc
 
 clean:
 	rm -rf build

@@ -10,6 +10,8 @@
 * to the oos2 release, and the latch inputs from there up to the strobe,
 * because a state that differs but holds still at oos2 is stored on Cc2 and
 * cancelled, and whatever still moves after it reaches lp and ln.
+* The stage outputs and latch inputs of the hit and empty runs are written on
+* the 2 ns grid to settle_hit.txt and settle_empty.txt in the run folder.
 
 .control
 
@@ -62,6 +64,7 @@ if hit_full lt 0.5 * v(vdd)[0]
 end
 linearize $nodes
 set hit_plot = $curplot
+wrdata settle_hit.txt xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.o2p xdut.xcore.o2n xdut.xcore.lp xdut.xcore.ln
 
 * ------------------------------------------------------------------------------
 * Cycle after an empty cycle, same ticks
@@ -78,6 +81,7 @@ if hit_empty gt 0.5 * v(vdd)[0]
 end
 linearize $nodes
 set empty_plot = $curplot
+wrdata settle_empty.txt xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.o2p xdut.xcore.o2n xdut.xcore.lp xdut.xcore.ln
 
 * ------------------------------------------------------------------------------
 * Cycle after an empty cycle, reset phases of 3 us

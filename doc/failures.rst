@@ -404,3 +404,23 @@ The secant now runs a fourth cycle and takes its result between the two cycles
 nearest the threshold, and the same five samples agree with the bisection
 within 0.94 e (commit 21d92e4). The spread bench takes four full-cycle
 transients a sample in place of three.
+
+2.17 Charge per volt read through the input's own drift
+-------------------------------------------------------
+
+The first run of the model at tt put its 50 % point 13 e above the
+transistors' threshold. The model's residue of an empty cycle at zero
+threshold step (-4.77 mV at the latch inputs) did not match the residue that
+the threshold cycles implied (-2.75 mV). The cause was in the charge-gain
+prelude. The input pair's gate leakage (section 1.8) moves the input by about
+-9 e between the two readings of the 470 e probe at tt and by about -27 e at
+ff_hot, so the probe read 2.6 % low at tt and the charge per volt 2.6 % high,
+and every bench set vstep for about 487 e where it asked for 500 e
+(`signoff sim signoff/garpix.toml model --corner tt` on 2026-12-21 at commit
+34df0a1 with the model added). The prelude now runs an empty cycle first and
+takes its drift from every reading of the probe cycle. It prints the drift as
+drift_e, and a stand-in with 0.5 pA leaking off the input keeps its charge per
+volt within 1 % (tests/test_bench_measures.py). The model then agrees with the
+transistors within 0.9 to 1.4 e at the five corners. The threshold at the
+500 e setting reads 522 to 552 e, because the leakage from the oos2 release to
+the strobe now counts against the threshold and no longer against the setting.

@@ -138,3 +138,16 @@ fault about 60 s. The function bench on the extracted core sets the length of
 the run (section 2). On a 2-core machine the sign-off is expected to take
 about four times as long, near 55 minutes, which is within the 120 minutes of a
 CI run.
+
+5 Sequencer benches and flow
+============================
+
+`signoff sim signoff/garpix.toml sequencer_bench sequencer_reset sequencer_flow
+--corner tt` took 207 and 270 s of wall time in two runs on 2026-12-21 with
+NUM_CORES=2, while other runs shared the machine. The self-checking bench runs
+3,604 cycles in about 8 s of Icarus time, and the reset test under a second.
+The stock flow took 205 and 267 s from synthesis to the final report, most of
+it in detailed routing (166 s in the slower run), and the two timing sessions
+a few seconds each. Both runs gave the same figures. The planted fault
+threshold_before_oos2 took 251 s in `signoff run --only faults`, because its
+clean baseline runs the spec rows, the flow among them.

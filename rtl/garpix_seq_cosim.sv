@@ -60,23 +60,35 @@ module garpix_seq_cosim (
   // ---------------------------------------------------------------------------
   // Sequencer
   // ---------------------------------------------------------------------------
+  // The deck has no threshold source, so the scan is tied off and the count
+  // runs free over every cycle.
 
   garpix_seq #(
-    .COUNT_WIDTH (16)
+    .COUNT_WIDTH   (16),
+    .STEP_WIDTH    (8)
   ) sequencer (
-    .clock       (clock),
-    .reset_n     (reset_n),
-    .test_mode   (test_mode),
-    .hit         (hit),
-    .rst         (rst),
-    .eq          (eq),
-    .oos1        (oos1),
-    .oos2        (oos2),
-    .strobe      (strobe),
-    .thr         (thr),
-    .inj         (inj),
-    .hit_count   (hit_count),
-    .cycle_count ()
+    .clock         (clock),
+    .reset_n       (reset_n),
+    .test_mode     (test_mode),
+    .hit           (hit),
+    .scan_start    (1'b0),
+    .scan_steps    (8'd0),
+    .step_cycles   (16'd0),
+    .level_ready   (1'b0),
+    .rst           (rst),
+    .eq            (eq),
+    .oos1          (oos1),
+    .oos2          (oos2),
+    .strobe        (strobe),
+    .thr           (thr),
+    .inj           (inj),
+    .hit_count     (hit_count),
+    .cycle_count   (),
+    .step_index    (),
+    .level_request (),
+    .step_count    (),
+    .step_valid    (),
+    .scan_busy     ()
   );
 
 endmodule

@@ -37,6 +37,13 @@ switches at tick 10, so the kTC noise and injection of each switch are stored
 by the stage after it. The threshold line steps from vref to vref_hi at tick
 11, the sensor charge integrates, and the latch is strobed at tick 98.
 
+An S-curve scan runs in steps. For each step the sequencer presents a step
+index and raises level_request, the threshold source (vref_hi in direct mode,
+vtest_hi in test mode) sets its level and answers level_ready, and the step
+counts the first step_cycles full cycles after ready. It then closes with
+step_count and a one-clock step_valid, and the index advances. A source that
+answers late costs cycles and never a count at the wrong level.
+
 ## 2 Results
 
 The table below gives every row of the specification at the five corners, as
@@ -61,12 +68,21 @@ process, and the noise row is at 70 C.
 | Pixel power | at most 10 uW | 5.32 uW | | | | | met |
 | Secant threshold against an 8-step bisection, 5 samples (project row) | at most 2 e | | | | 0.94 e | | met |
 | Model 50 % point against the transistors | at most 15 e | | | | | | not built, pending |
-| Sequencer testbench, reset test and stock flow | 0 failures, no negative slack | | | | | | not built, pending |
+| Sequencer testbench, failed checks | 0 | 0 | | | | | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | | | | met |
+| Sequencer in the stock flow, routing violations | 0 | 0 | | | | | met |
+| Sequencer setup slack at 5 % derate, slow and fast | at least 0 ns | 77.03 ns, 78.77 ns | | | | | met |
+| Sequencer hold slack at 5 % derate, slow and fast | at least 0 ns | 0.447 ns, 0.188 ns | | | | | met |
 
 Of the stretch rows, the spread of 40 e is missed at ff_hot_low (51.2 e) and ss_hot_low (40.4 e) and met at the other corners, and the noise of
 50 e is missed by 0.01 e at ff_hot_low (50.0 e) and met at the other corners. The drawn core is 51.2 um by 257.9 um
 (13,216 um2), with DRC clean and LVS matched in `signoff run
 signoff/garpix_core.toml`, whose extracted gain row gives 54.2 at worst.
+
+The sequencer rows are from `signoff sim signoff/garpix.toml sequencer_bench
+sequencer_reset sequencer_flow --corner tt` on 2026-12-21. They are logic and
+flow runs with no analog corner, and the flow times its own slow and fast
+Liberty corners.
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons in signoff/pending, which CI prints. The settle row is missed after
@@ -98,10 +114,13 @@ The longer records are make targets, whose results are kept in doc/.
 | `make storage-range` | stage imbalance at storage against the linear range, 300 samples |
 | `make headroom` | lower-side pair VDS at storage, 30 samples at the low-supply hot corners |
 | `make spread-check` | the spread bench against an 8-step bisection on five samples |
+| `make sequencer` | the sequencer's self-checking bench and its reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow in build/flow, timed at the slow and fast corners |
 
 The tools used are ngspice 45 with d_cosim, Icarus Verilog 13, KLayout 0.30
-with the kit's PCells, Python 3 and `signoff`, with the IHP SG13G2 kit under
-`$PDK_ROOT`.
+with the kit's PCells, Yosys 0.69 with read_slang, OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and `signoff`, with the IHP
+SG13G2 kit under `$PDK_ROOT`.
 
 ## 5 Contents
 
@@ -112,8 +131,10 @@ The source folders are listed in the table below.
 | circuit/ | one SPICE subcircuit a block, garpix_pixel.spice on top |
 | layout/ | the klayout.db script that draws garpix_core, and its plot |
 | rtl/ | sequencer and its d_cosim wrapper |
+| tb/ | the sequencer's self-checking bench with a behavioural pixel, and its reset test |
+| flow/ | the sequencer's stock-flow configuration, constraints and timing script |
 | bench/ | ngspice testbenches, their shared measure includes, and records.toml for the long records |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| tests/ | tests of the measure code with stand-in decks in tests/cases, and the planted faults in tests/faults |
-| scripts/ | comparison of the threshold search against a bisection |
+| tests/ | tests of the measure code and the figure reader with stand-in decks, logs and benches in tests/cases, and the planted faults in tests/faults |
+| scripts/ | comparison of the threshold search against a bisection, the sequencer bench wrapper and the figure reader |
 | doc/ | design review findings, design failures, crossings, run times, layout plot |
