@@ -16,7 +16,7 @@ RTL      := rtl/garpix_seq.sv
 COSIM    := rtl/garpix_seq_cosim.sv
 
 .PHONY: all rtl function sequencer flow test signoff layout layout-plot layout-check spread-check crossings \
-        storage-range headroom model-spread model-range model-curve late-hit plots clean
+        storage-range headroom leakage scurve model-spread model-range model-curve late-hit plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole pixel with the sequencer at one corner
@@ -133,6 +133,43 @@ headroom: rtl layout
 	$(SIGNOFF) sim bench/records.toml headroom --corner ff_hot_low,ss_hot_low -j 3 \
 	  --out build/sim/headroom > build/headroom.log
 	@grep "^row" build/headroom.log
+
+# Threshold shift at ff_hot under 0.1 pA and 1 pA of sensor dark current, from
+# the spread bench's secant without mismatch, and the function bench at 1 pA.
+
+LEAKAGE_CORNERS := ff_hot_0p1pa,ff_hot_1pa
+
+leakage: rtl layout
+	@mkdir -p build
+	$(SIGNOFF) sim bench/records.toml spread --corner ff_hot,$(LEAKAGE_CORNERS) --samples 0 -j 3 \
+	  --out build/sim/leakage_spread > build/leakage_spread.log
+	$(SIGNOFF) sim bench/records.toml function --corner ff_hot_1pa \
+	  --out build/sim/leakage_function > build/leakage_function.log
+	$(PYTHON) scripts/leakage_shift.py --spread build/sim/leakage_spread/spec \
+	  --function build/sim/leakage_function/spec --reference ff_hot --corners $(LEAKAGE_CORNERS) \
+	  --function-corner ff_hot_1pa
+
+# Hit fraction over repeated cycles at charge steps across the typical
+# threshold, with a seeded charge of the noise estimate's width in each cycle.
+# The centre is the spread bench's threshold without mismatch, and the model's
+# curve for the same centre and width is written beside the record.
+
+SCURVE_SIGMA  ?= 43.5
+SCURVE_STEPS  ?= 9
+SCURVE_CYCLES ?= 40
+
+scurve: rtl layout
+	@mkdir -p build/records
+	$(SIGNOFF) sim bench/records.toml spread --corner tt --samples 0 \
+	  --out build/sim/scurve_centre > build/scurve_centre.log
+	$(PYTHON) scripts/scurve_pwl.py --cycles $(SCURVE_CYCLES) --out build/scurve/pulses.spice
+	steps=$$($(PYTHON) scripts/scurve_table.py steps --q50 build/sim/scurve_centre/spec \
+	  --sigma $(SCURVE_SIGMA) --steps $(SCURVE_STEPS)) && \
+	$(SIGNOFF) sim bench/records.toml scurve --corner tt --samples 0 --at qstep_e=$$steps \
+	  --at sigma_e=$(SCURVE_SIGMA) -j 3 --out build/sim/scurve > build/scurve.log
+	$(PYTHON) scripts/scurve_table.py table --q50 build/sim/scurve_centre/spec --sigma $(SCURVE_SIGMA) \
+	  --steps $(SCURVE_STEPS) --cycles $(SCURVE_CYCLES) --runs build/sim/scurve/spec \
+	  --out build/records/scurve_tt.csv --curve build/records/scurve_tt_phi.csv
 
 # ------------------------------------------------------------------------------
 # Model records

@@ -114,6 +114,8 @@ The longer records are make targets, whose results are kept in doc/.
 | `make storage-range` | stage imbalance at storage against the linear range, 300 samples |
 | `make headroom` | lower-side pair VDS at storage, 30 samples at the low-supply hot corners |
 | `make spread-check` | the spread bench against an 8-step bisection on five samples |
+| `make leakage` | threshold shift at ff_hot under 0.1 pA and 1 pA of sensor dark current, and the function bench at 1 pA |
+| `make scurve` | hit fraction at nine charge steps across the typical threshold, 40 cycles a step, beside the model's curve (build/records/scurve_tt.csv and scurve_tt_phi.csv) |
 | `make sequencer` | the sequencer's self-checking bench and its reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow, timed at the slow and fast corners |
 
@@ -136,5 +138,5 @@ The source folders are listed in the table below.
 | bench/ | ngspice testbenches, their shared measure includes, and records.toml for the long records |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests of the measure code and the figure reader with stand-in decks, logs and benches in tests/cases, and the planted faults in tests/faults |
-| scripts/ | comparison of the threshold search against a bisection, the sequencer bench wrapper and the figure reader |
+| scripts/ | comparison of the threshold search against a bisection, the sequencer bench wrapper, the figure reader, the leakage table, and the S-curve pulses and table |
 | doc/ | design review findings, design failures, crossings, run times, layout plot |
