@@ -63,9 +63,14 @@ CORE_GDS     := build/layout/garpix_core.gds
 
 layout: $(CORE_GDS)
 
+# The kit's PCell library writes its preprocessed modules to the temporary
+# folder under fixed names, so each build gets a folder of its own to let
+# builds in copies of the project run at once.
+
 $(CORE_GDS): layout/garpix_core.py $(wildcard circuit/*.spice)
-	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd root=. -rd out=$@ -r layout/garpix_core.py
+	@mkdir -p $(dir $@) build/layout/pcell_tmp
+	TMPDIR=$(abspath build/layout/pcell_tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) \
+	  $(KLAYOUT) -zz -rd root=. -rd out=$@ -r layout/garpix_core.py
 
 layout-plot: $(CORE_GDS) layout/plot_layout.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd gds=$(CORE_GDS) -rd png=doc/garpix_core_layout.png -r layout/plot_layout.py

@@ -28,13 +28,13 @@ module garpix_seq_tb;
   // ---------------------------------------------------------------------------
   // Pixel model
   // ---------------------------------------------------------------------------
-  // Q50 and sigma are the transistor threshold and the noise estimate at tt on
-  // the extracted core, from make signoff at commit 21d92e4. The threshold is
+  // Q50 and sigma are the model's 50 % point and noise estimate at tt on the
+  // extracted core, from make signoff at commit de4854a. The threshold is
   // taken to scale with its setting from the 500 e point, and the sensor gives
   // Q50 in direct mode, so a direct scan centres on the 500 e setting.
 
-  localparam real Q50_E           = 514.0;
-  localparam real SIGMA_E         = 48.0;
+  localparam real Q50_E           = 526.1;
+  localparam real SIGMA_E         = 43.5;
   localparam real SETTING_E       = 500.0;
   localparam real SENSOR_CHARGE_E = Q50_E;
 
