@@ -17,8 +17,9 @@ reading of the plan (R17 to R21) and three in the amendments (R22 to R24),
 each with the case that fails. The table below gives each finding, the fix
 taken into the design, the bench or run that covers it and its status in this
 release. Unless a row says otherwise, figures come from `make signoff` (both
-configurations in signoff/) on 2026-12-21 at commit 21d92e4, with the core
-extracted from its layout.
+configurations in signoff/) on 2026-12-21 at commit de4854a, with the core
+extracted from its layout, and the sequencer's from `signoff sim` of its three
+benches at commit 8895068.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +57,8 @@ extracted from its layout.
        and the stage-2 pair 3 fingers (1.44 um2). `make storage-range`
        on the extracted core gave a largest imbalance of 0.36 of the
        linear range for stage 1 and 0.70 for stage 2 over 300 samples,
-       so every sample is inside its range. Cin (charge per volt of
-       threshold) is 66 to 70 fF.
+       so every sample is inside its range (at commit 21d92e4). Cin
+       (charge per volt of threshold) is 64.6 to 65.8 fF.
    * - R3
      - Miller capacitance at the stage-2 input cuts A12 below 50.
      - blocking
@@ -75,10 +76,12 @@ extracted from its layout.
      - major
      - CL2 near 30 fF and a small latch pair, the latch offset measured
        in place through Cc2.
-     - spread bench (reads the latch's own regeneration in place). The
-       30-sample latch bench is not made yet.
-     - Open. CL2 is 20 fF and the latch pair 1/1 um. The in-place latch
-       bench comes with the model and is listed.
+     - spread bench (reads the latch's own regeneration in place), and
+       the model's latch-offset bench over 30 samples at every corner
+     - Closed. CL2 is 20 fF and the latch pair 1/1 um. The latch offset
+       in place, through Cc2 from a loaded stage 2, has a sigma of 5.9
+       to 6.1 mV, and the model's spread from it is 32.9 to 51.5 e
+       against the spread row's 32.6 to 52.4 e.
    * - R5
      - The latch load at the strobe lowers the Cc2 division.
      - major
@@ -92,16 +95,21 @@ extracted from its layout.
      - major
      - Every bench measures it in its own run and sets vstep from it.
      - cin_prelude in every bench, charge_gain bench
-     - Closed. Every bench prints cin_ff, 66 to 70 fF on the extracted
-       core, and sets vstep from it.
+     - Closed. Every bench prints cin_ff, 64.6 to 65.8 fF on the
+       extracted core, and sets vstep from it. The prelude takes the
+       input's own drift out of its probe (doc/failures.rst section
+       2.17), and the model then agrees with the transistors within 0.9
+       to 1.4 e at every corner.
    * - R7
      - The sequencer had no path to vthr and vtest.
      - major
      - The sequencer drives thr and inj, and garpix_steps makes the
        steps.
      - function bench (sequencer in the loop through garpix_steps)
-     - Closed. No wrong decision at any corner. The planted sequencer
-       fault comes with the sequencer's test mode and is listed.
+     - Closed. No wrong decision at any corner. The planted fault
+       threshold_before_oos2 moves the threshold step to tick 9 and is
+       caught by the sequencer bench, whose phase check and step counts
+       both fail.
    * - R8
      - Gain at the 1.08 V, 70 C crossing falls to about 46.
      - blocking at a crossing
@@ -141,11 +149,15 @@ extracted from its layout.
      - major
      - The sensor has no resistive return. The pixel's own budget is 0.1
        pA at 70 C.
-     - every bench (ideal current pulse). The runs with 0.1 pA and 1 pA
-       on the input are not made yet.
-     - Open. The input pair draws 0.2 to 0.6 pA of gate current
-       (doc/failures.rst section 1.8). The leakage runs come with the
-       model and are listed.
+     - every bench (ideal current pulse), `make leakage` (0.1 pA and 1 pA
+       on the input at ff_hot)
+     - Open for the pixel's own budget. 0.1 pA and 1 pA of dark current
+       at ff_hot move the threshold by -5.5 e and -55.3 e, within 0.4 e
+       of the charge they carry from the oos2 release to the strobe, and
+       the function bench still counts correctly at 1 pA. The input
+       pair's gate current is 0.59 pA at ff_hot and 0.88 pA at
+       ff_hot_low, against 0.1 pA (doc/failures.rst section 1.8), and it
+       is listed.
    * - R13
      - At 1.08 V and 70 C the stage-1 pair kept 76 to 116 mV of VDS and
        A12 fell to 18, 28 and 50.
@@ -201,7 +213,7 @@ extracted from its layout.
      - The latch-input noise is referred through the latch-input change
        per electron with vthr fixed.
      - noise bench (prints cin_ff and csig_ff)
-     - Closed. csig_ff is 76.7 to 77.2 fF and cin_ff 66.2 to 69.7 fF on
+     - Closed. csig_ff is 76.7 to 78.0 fF and cin_ff 64.6 to 65.8 fF on
        the extracted core, and the estimate uses csig_ff.
    * - R19
      - A spread judged on the schematic misses the layout's loss of A12.
@@ -213,7 +225,7 @@ extracted from its layout.
      - Closed. The note of `signoff run signoff/garpix.toml` names only
        garpix_steps, garpix_bias, garpix_drivers, garpix_input and
        ct_monitor as simulated from their netlists. The spread row on
-       the extracted core is 32.8 to 51.2 e against 80 e.
+       the extracted core is 32.6 to 52.4 e against 80 e.
    * - R20
      - A sum of phase times can pass while the sequencer gives oos2 only
        0.4 us.
@@ -229,8 +241,11 @@ extracted from its layout.
      - major
      - A step index with a request and ready handshake, counting from
        the first full cycle after ready.
-     - the sequencer's self-checking bench, not written yet
-     - Open. The scan is not built yet and is listed.
+     - sequencer_bench (a source that answers at once, one that answers
+       late and one that withdraws ready)
+     - Closed. The scan counts from the first full cycle that starts
+       after ready has passed two flops, and the bench finds no count at
+       a stale level in 3,604 cycles (0 failures).
    * - R22
      - Shorting the two outputs alone leaves the common mode far from
        balance, and its fall moves the floating input.

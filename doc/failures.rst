@@ -424,3 +424,17 @@ volt within 1 % (tests/test_bench_measures.py). The model then agrees with the
 transistors within 0.9 to 1.4 e at the five corners. The threshold at the
 500 e setting reads 522 to 552 e, because the leakage from the oos2 release to
 the strobe now counts against the threshold and no longer against the setting.
+
+2.18 Time step at the strobe edge
+---------------------------------
+
+The schematic run of the model bench stopped in 2 of 155 runs
+(`signoff sim signoff/garpix.toml ... model --schematic` on 2026-12-22 at
+commit 8895068). ngspice gave up with a time step too small, naming the node
+vreset, 0.6 to 3.5 ns after a strobe: in the fourth cycle of the nominal
+secant at ss_cold, whose charge lay within a fraction of an electron of the
+threshold, and in the third cycle of mismatch sample 8 at ff_hot, whose
+latch-input imbalance was 9 mV. The runs fail, as they must, and the model
+prints no agreement at those two corners of the schematic. Every run on the
+extracted core completed at every corner, and the sign-off rows run on it.
+The cause was not found, and it is not mended.

@@ -151,3 +151,16 @@ it in detailed routing (166 s in the slower run), and the two timing sessions
 a few seconds each. Both runs gave the same figures. The planted fault
 threshold_before_oos2 took 251 s in `signoff run --only faults`, because its
 clean baseline runs the spec rows, the flow among them.
+
+6 Model bench
+=============
+
+The model bench takes about 12 minutes of one thread a corner on the
+extracted core. Of that, its 30 mismatch samples of the latch offset in place
+take about 20 s each (four full cycles), and the nominal charge-gain, gain,
+noise, residual and latch-offset runs 8 to 27 s each (`signoff sim
+signoff/garpix.toml model --corner tt` on 2026-12-21 with three samples, at
+commit 34df0a1 with the model added, while other runs shared the machine).
+Since the charge-gain prelude runs an empty cycle first, every bench that
+includes it takes one more 7 us transient.
+

@@ -15,20 +15,26 @@ carry 3/4 of each branch current. The bleeders take their bias from a replica
 of one tail unit whose drain is held at the stage-1 tail level, so they track
 the real tail current at every corner. Clamp diodes between the outputs of
 each stage keep a large hit from driving an output to the rail, and an eq
-switch shorts the outputs for the first tick of every cycle.
+switch shorts the outputs for the first tick of every cycle. A Python model of
+gain, threshold, noise and spread takes its parameters from block benches at
+each corner and predicts the S-curve. The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
 ```
-                 vtest                    vthr
-                   |                       |
-                  =Ct                      |
-                   |           +-----------+--+      Cc1        +---------+      Cc2       +------------+
-  electrode -- in -+---------->| stage 1      |o1p --||--+ i2p ->| stage 2 |o2p --||--+ lp ->| StrongARM  |
-  (50 fF)          |           | 2.0 uA       |o1n --||--+ i2n ->| 2.0 uA  |o2n --||--+ ln ->| + SR latch |--> hit
-                 reset         | clamp, eq    |  250 fF  |       | clamp,eq|  150 fF  |      +-----+------+
-                   |           +--------------+     oos1 to vcm  +---------+     oos2 to vcml      |
-                 vreset                                                                           strobe
+   vtest_lo, vtest_hi --[ steps ]-- vtest        vref, vref_hi --[ steps ]-- vthr
+                            |   inj                                 |   thr
+                           =Ct                                      |
+                            |          +----------------+     Cc1        +---------+      Cc2       +------------+
+  electrode (50 fF) -- in --+--------->| stage 1, 2 uA  |o1p --||--+ i2p ->| stage 2 |o2p --||--+ lp ->| StrongARM  |
+                            |          | clamps, eq     |o1n --||--+ i2n ->| 2 uA    |o2n --||--+ ln ->| + SR latch |--+--> hit
+                          reset        +----------------+   250 fF       +---------+   150 fF       +-----+------+  |
+                            |                          oos1 to vcm                 oos2 to vcml     strobe |         |
+                          vreset                                                                          |         |
+                                  +----------------------------------------------------------------------+---------+--+
+                                  | garpix_seq: phases rst eq oos1 oos2 thr inj strobe, hit count, S-curve scan       |
+                                  | step_index, level_request / level_ready to the threshold source, step_count      |
+                                  +-----------------------------------------------------------------------------------+
 ```
 
 The cycle has 100 ticks of 100 ns. The eq switches open at tick 1, the input
@@ -47,42 +53,41 @@ answers late costs cycles and never a count at the wrong level.
 ## 2 Results
 
 The table below gives every row of the specification at the five corners, as
-made by `signoff run signoff/garpix.toml` on 2026-12-21 at commit 21d92e4.
-The core (both stages, Cc1, Cc2, their switches and the latch) is simulated
-from its drawn and extracted layout (capacitance only), and the bias, drivers,
-input and selectors from their schematics with junction areas and estimated
-wire loads. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives
-wcs), ff_hot (ff, 1.32 V, 70 C, passives bcs), ff_hot_low (ff, 1.08 V, 70 C,
-passives bcs) and ss_hot_low (ss, 1.08 V, 70 C, passives wcs). The gain row
-is the worst of the four supply and temperature extremes of each corner's
-process, and the noise row is at 70 C.
+made by `make signoff` on 2026-12-21 at commit de4854a, and the sequencer rows
+by `signoff sim` of its three benches at commit 8895068. The core (both
+stages, Cc1, Cc2, their switches and the latch) is simulated from its drawn and
+extracted layout (capacitance only), and the bias, drivers, input and
+selectors from their schematics with junction areas and estimated wire loads.
+Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot
+(ff, 1.32 V, 70 C, passives bcs), ff_hot_low (ff, 1.08 V, 70 C, passives bcs)
+and ss_hot_low (ss, 1.08 V, 70 C, passives wcs). The gain row is the worst of
+the four supply and temperature extremes of each corner's process, and the
+noise row is at 70 C. The datasheet (doc/datasheet.rst) gives the schematic's
+figures beside these.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | ss_hot_low | Status |
 |---|---|---|---|---|---|---|---|
-| Threshold spread at 500 e before trim, sigma of 30 mismatch samples | at most 80 e | 33.7 e | 32.8 e | 37.0 e | 51.2 e | 40.4 e | met |
+| Threshold spread at 500 e before trim, sigma of 30 mismatch samples | at most 80 e | 34.1 e | 32.6 e | 38.5 e | 52.4 e | 40.5 e | met |
 | Input-referred noise at 70 C, estimate from .noise and kTC | at most 70 e | 48.3 e | 49.8 e | 46.8 e | 50.0 e | 49.8 e | met |
 | Pre-amplifier gain A12 at the decision, worst of 4 points | at least 50 | 56.9 | 59.1 | 54.2 | 54.2 | 59.1 | met |
 | Reset and offset sampling settled to 0.1 % | at most 1 us | 9.8 us | 9.8 us | 9.8 us | 0.998 us | 9.8 us | missed, pending |
 | Whole pixel with the sequencer, wrong decisions of 3 cycles | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Test-mode threshold against direct injection | at most 10 % | 0.022 % | 0.021 % | 0.070 % | 0.004 % | 0.027 % | met |
+| Test-mode threshold against direct injection | at most 10 % | 0.019 % | 0.001 % | 0.070 % | 0.016 % | 0.027 % | met |
 | Pixel power | at most 10 uW | 5.32 uW | | | | | met |
+| Model 50 % point against the transistors' threshold | at most 15 e | 1.08 e | 1.10 e | 1.36 e | 1.12 e | 0.92 e | met |
 | Secant threshold against an 8-step bisection, 5 samples (project row) | at most 2 e | | | | 0.94 e | | met |
-| Model 50 % point against the transistors | at most 15 e | | | | | | not built, pending |
 | Sequencer testbench, failed checks | 0 | 0 | | | | | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | | met |
 | Sequencer in the stock flow, routing violations | 0 | 0 | | | | | met |
 | Sequencer setup slack at 5 % derate, slow and fast | at least 0 ns | 77.03 ns, 78.77 ns | | | | | met |
 | Sequencer hold slack at 5 % derate, slow and fast | at least 0 ns | 0.447 ns, 0.188 ns | | | | | met |
 
-Of the stretch rows, the spread of 40 e is missed at ff_hot_low (51.2 e) and ss_hot_low (40.4 e) and met at the other corners, and the noise of
-50 e is missed by 0.01 e at ff_hot_low (50.0 e) and met at the other corners. The drawn core is 51.2 um by 257.9 um
-(13,216 um2), with DRC clean and LVS matched in `signoff run
-signoff/garpix_core.toml`, whose extracted gain row gives 54.2 at worst.
-
-The sequencer rows are from `signoff sim signoff/garpix.toml sequencer_bench
-sequencer_reset sequencer_flow --corner tt` on 2026-12-21. They are logic and
-flow runs with no analog corner, and the flow times its own slow and fast
-Liberty corners.
+Of the stretch rows, the spread of 40 e is missed at ff_hot_low (52.4 e) and
+ss_hot_low (40.5 e) and met at the other corners, and the noise of 50 e is
+missed by 0.01 e at ff_hot_low (50.01 e) and met at the other corners. The
+drawn core is 51.24 um by 257.92 um (13,216 um2), with DRC clean and LVS
+matched in `signoff run signoff/garpix_core.toml`, whose extracted gain row
+gives 54.2 at worst.
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons in signoff/pending, which CI prints. The settle row is missed after
@@ -105,7 +110,8 @@ whole pixel with the sequencer at the typical corner, printing whether the
 behavioural stand-ins) and then `signoff run` on every configuration in
 signoff/.
 
-The longer records are make targets, whose results are kept in doc/.
+The longer records are make targets, and their results are given in the
+datasheet (doc/datasheet.rst) with the run that made each.
 
 | Target | Record |
 |---|---|
@@ -116,6 +122,11 @@ The longer records are make targets, whose results are kept in doc/.
 | `make spread-check` | the spread bench against an 8-step bisection on five samples |
 | `make leakage` | threshold shift at ff_hot under 0.1 pA and 1 pA of sensor dark current, and the function bench at 1 pA |
 | `make scurve` | hit fraction at nine charge steps across the typical threshold, 40 cycles a step, beside the model's curve (build/records/scurve_tt.csv and scurve_tt_phi.csv) |
+| `make model-range` | the model's threshold against the transistors' from 200 e to 3000 e at tt |
+| `make model-spread` | the model's spread over 300 samples of the latch offset in place at ff_hot_low |
+| `make model-curve` | the model's S-curve at the five corners (build/records/scurve_model_CORNER.csv) |
+| `make late-hit` | the threshold charge with the sensor pulse arriving later in the cycle, at tt and ss_cold |
+| `make plots` | the datasheet's plots in doc/, drawn by scripts/plot_datasheet.py from fresh bench runs (needs matplotlib) |
 | `make sequencer` | the sequencer's self-checking bench and its reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow, timed at the slow and fast corners |
 
@@ -133,10 +144,11 @@ The source folders are listed in the table below.
 | circuit/ | one SPICE subcircuit a block, garpix_pixel.spice on top |
 | layout/ | the klayout.db script that draws garpix_core, and its plot |
 | rtl/ | sequencer and its d_cosim wrapper |
+| model/ | the Python model of gain, threshold, noise and spread, and the command bench that fits it at a corner |
 | tb/ | the sequencer's self-checking bench with a behavioural pixel, and its reset test |
 | flow/ | the sequencer's stock-flow configuration, constraints and timing script |
 | bench/ | ngspice testbenches, their shared measure includes, and records.toml for the long records |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests of the measure code and the figure reader with stand-in decks, logs and benches in tests/cases, and the planted faults in tests/faults |
-| scripts/ | comparison of the threshold search against a bisection, the sequencer bench wrapper, the figure reader, the leakage table, and the S-curve pulses and table |
-| doc/ | design review findings, design failures, crossings, run times, layout plot |
+| scripts/ | comparison of the threshold search against a bisection, the sequencer bench wrapper, the figure reader, the leakage table, the S-curve pulses and table, and the datasheet plots |
+| doc/ | the datasheet with its plots, design review findings, design failures, crossings, run times |
