@@ -284,12 +284,16 @@ core's. Each cell gives E, then S.
 
 The settle row is missed at every corner but ff_hot_low after three recorded
 attempts, and it is listed in signoff/pending with its best figures
-(doc/failures.rst section 1.9). The power row is held at tt only. The
-extracted power at ff_hot and ff_hot_low comes from `signoff sim
-signoff/garpix.toml power --corner ff_hot,ff_hot_low,tt` at commit f181ab6,
-and the extracted power at ss_cold and ss_hot_low was not run. The schematic
-reads 11.81 uW at ff_hot against 7.03 uW extracted, and the cause of the
-difference was not looked into. Two of the schematic's model runs (ss_cold
+(doc/failures.rst section 1.9). The power row is held at tt only, where the
+two cycles of the power bench draw the same current. The extracted power at
+ff_hot and ff_hot_low comes from `signoff sim signoff/garpix.toml power
+--corner ff_hot,ff_hot_low,tt` at commit f181ab6, and the extracted power at
+ss_cold and ss_hot_low was not run. At ff_hot ngspice's operating point fails
+and the first cycle starts from a transient one, drawing 20 uA (extracted) to
+78 uA (schematic) for its first 0.5 us, and the bench's two-cycle average
+holds that start. The second cycle alone draws 4.95 uA (6.54 uW) extracted
+and 4.88 uA (6.44 uW) on the schematic, read from copies of the same run
+decks with the average taken over each cycle. Two of the schematic's model runs (ss_cold
 and ff_hot) stopped with a time step too small just after a strobe
 (doc/failures.rst section 2.18), so their agreement was not measured. Every run on the extracted
 core completed.
@@ -651,7 +655,8 @@ which took 331 s, most of it in the flow. Routed alone, the sequencer holds
 1,143 cells (159 flip-flops) with 18,594 um2 of cell area on a die of
 62,078 um2. The planted fault
 threshold_before_oos2 moves the threshold step to tick 9, before the oos2
-release, and the testbench reports 7,232 failures on it.
+release, and the testbench reports 7,234 failures on it in the fault run of
+`.ci/run` at commit 03f4592.
 
 7 Layout
 ========

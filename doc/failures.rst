@@ -438,3 +438,15 @@ latch-input imbalance was 9 mV. The runs fail, as they must, and the model
 prints no agreement at those two corners of the schematic. Every run on the
 extracted core completed at every corner, and the sign-off rows run on it.
 The cause was not found, and it is not mended.
+
+2.19 Start-up in the power average at ff_hot
+--------------------------------------------
+
+The schematic run of the power bench at every corner read 11.81 uW at ff_hot
+against 5.29 uW at tt (`signoff sim ... power --schematic` on 2026-12-22 at
+commit 8895068). The operating point fails at ff_hot, so the first cycle
+starts from ngspice's transient operating point and draws 78 uA for its first
+0.5 us and 34 uA up to 2 us, while the second cycle draws 4.88 uA. The bench
+averages both cycles from time zero. At tt the two cycles agree within 0.03 %,
+so the power row, which the specification holds at tt, is not affected. Not
+mended in the bench. The datasheet gives the second cycle alone at ff_hot.

@@ -130,14 +130,15 @@ a limit of 2 e, where the largest difference was 0.94 e at commit 21d92e4.
 4 Continuous integration
 ========================
 
-`.ci/run` on a clean clone of commit 00b3093, with an empty HOME and CI=true, took
-819 s on this 8-core machine on 2026-12-21. The tests of the measure code took
-about 7 s, the spec check of signoff/garpix.toml 710 s and its planted fault
-47 s, and signoff/garpix_core.toml with its DRC, LVS, extracted gain row and
-fault about 60 s. The function bench on the extracted core sets the length of
-the run (section 2). On a 2-core machine the sign-off is expected to take
-about four times as long, near 55 minutes, which is within the 120 minutes of a
-CI run.
+`.ci/run` on a clean clone of commit 03f4592, with an empty HOME, took 1731 s
+on this 8-core machine on 2026-12-22, with no other run on the machine. The
+tests of the project's own code took 11 s, the spec check of
+signoff/garpix.toml 1512 s and its three planted faults 150 s, and
+signoff/garpix_core.toml with its DRC, LVS, extracted gain row and fault about
+60 s. The spec check grew from 710 s at commit 00b3093 with the model bench
+(about 12 minutes a corner, section 6), the sequencer's flow and the empty
+cycle that the prelude now adds to every bench. The run is within the 30
+minutes aimed for on this machine.
 
 5 Sequencer benches and flow
 ============================
