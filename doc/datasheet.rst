@@ -276,11 +276,11 @@ core's. Each cell gives E, then S.
      - not run, 4.69
    * - Model 50 % point against the transistors (e)
      - at most 15
-     - 1.08, 1.10
+     - 1.08, 1.13
      - 1.10, not measured
      - 1.36, not measured
-     - 1.12, 0.97
-     - 0.92, 1.13
+     - 1.12, 1.10
+     - 0.92, 0.97
 
 The settle row is missed at every corner but ff_hot_low after three recorded
 attempts, and it is listed in signoff/pending with its best figures
@@ -668,7 +668,8 @@ half is drawn and mirrored about the vertical axis, so each differential net
 sees the same wiring and the same neighbours. The input pairs are cross-quads
 with shorted dummies, the latch pair is common-centroid with dummies, each
 pair of storage capacitors sits side by side, and the input route is shielded.
-The core measures 51.24 um by 257.92 um (13,216 um2). `signoff run
+The core measures 51.24 um by 257.92 um (13,216 um2, `make layout` at commit
+c5b9e70). `signoff run
 signoff/garpix_core.toml` reports no DRC error, an LVS match, and an extracted
 A12 of 54.2 at worst (at commit de4854a). The extraction holds capacitance only.
 

@@ -116,8 +116,8 @@ benches at commit 8895068.
      - Levels near 0.45 V, tails for 0.12 V, pair VDS of at least 6 UT.
      - gain row at 1.08 V and 70 C of every corner, `make crossings`
      - Closed for the gain. A12 is at least 54.2 at 1.08 V and 70 C at
-       every corner, and `make crossings` gave 57.5 to 90.3 at the
-       crossings.
+       every corner, and `make crossings` at commit 21d92e4 gave 57.5 to
+       90.3 at the crossings.
    * - R9
      - Converting test charge with the design Ct reads up to 10 % off.
      - major
@@ -135,7 +135,10 @@ benches at commit 8895068.
        three recorded attempts, because the latch inputs differ from the
        3 us reference in common mode after the threshold step
        (doc/failures.rst section 1.9). The row stays pending with these
-       figures.
+       figures. No planted fault is aimed at it, because a fault must turn
+       a passing row into a failing one. The bench's stand-ins with a slow
+       stage 2 and a slow stage 1 (tests/test_bench_timing.py) must fail
+       the bench, and they do.
    * - R11
      - The spread search would take most of the CI time.
      - major
@@ -168,9 +171,10 @@ benches at commit 8895068.
        VDS printed by the gain bench, `make headroom`
      - Closed for the gain, open for the headroom target. Pair VDS at
        storage is 0.22 to 0.26 V at 1.08 V and 70 C without mismatch,
-       and mean less three sigma is 0.165 to 0.168 V in `make headroom`
-       against the 6 UT (0.177 V) aimed for, which is listed
-       (doc/failures.rst section 1.10).
+       and mean less three sigma is 0.128 to 0.142 V in `make headroom`
+       on the extracted core at commit 21d92e4 (0.165 to 0.168 V on the
+       schematic at commit 73195e1), against the 6 UT (0.177 V) aimed
+       for, which is listed (doc/failures.rst section 1.10).
    * - R14
      - A 100 ke hit left a stage-1 output at the rail, and settling took
        1.6 to 2.0 us.
@@ -265,8 +269,10 @@ benches at commit 8895068.
        levels moved or the pair lengthened if needed.
      - gain row at ss_hot_low, `make headroom`
      - Open for the headroom target. The gain row holds at ss_hot_low
-       (59.1 at 1.08 V and 70 C), and mean less three sigma of the pair
-       VDS is 0.165 V there against 0.177 V.
+       (59.1 at 1.08 V and 70 C). At the two low-supply hot corners mean
+       less three sigma of the pair VDS is 0.141 to 0.142 V in stage 1
+       and 0.128 to 0.139 V in stage 2 on the extracted core (`make
+       headroom` at commit 21d92e4) against 0.177 V.
    * - R24
      - A reference taken after an empty cycle with the same phases
        cancels the cycle's own settling.

@@ -450,3 +450,15 @@ starts from ngspice's transient operating point and draws 78 uA for its first
 averages both cycles from time zero. At tt the two cycles agree within 0.03 %,
 so the power row, which the specification holds at tt, is not affected. Not
 mended in the bench. The datasheet gives the second cycle alone at ff_hot.
+
+2.20 Layout builds of two faults at once
+----------------------------------------
+
+With two planted faults that rebuild the core (stage1_bleeder_count and
+storage_cap_half), `make signoff` on 2026-12-22 at commit de4854a failed one
+fault's build with "the kit has no PCell nmos", so that fault counted as not
+caught. The kit's PCell library writes each preprocessed module to the
+temporary folder under a fixed name and deletes it after loading, and the two
+builds ran at the same time in their own copies of the project. The layout
+rule of the Makefile now gives each build a temporary folder of its own under
+build/layout, and every fault builds and is caught (commit f181ab6).
