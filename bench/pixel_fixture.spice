@@ -39,7 +39,7 @@ vthi_s   vthi_s   0 {0.2 + dv}
 rthi     vthi_s   vtest_hi 200
 
 * bias reference current
-ibias_s  vdd ibias 0.25u
+ibias_s  vdd ibias 1u
 
 * array line selectors
 xsteps   vref vref_hi thr vthr vtest_lo vtest_hi inj vtest vdda 0 garpix_steps

@@ -10,7 +10,11 @@
 .subckt garpix_bias ibias vreset vbp vdd vss
 
 * reference diode
-Xref    ibias  ibias  vss    vss  sg13_lv_nmos w=4u   l=4u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit of the stage tails
+* A hit kicks the ibias line through the Cgd of 16 tail units, about 1.5 pF of
+* gate in all, and only the reference current sets the line's conductance.
+* Four units at 1 uA bring its recovery near 50 ns at 0 C, against 180 ns with
+* one unit at 0.25 uA.
+Xref    ibias  ibias  vss    vss  sg13_lv_nmos w=16u  l=4u   ng=4 as=3.64p ad=3.64p ps=21.82u pd=21.82u  $ four tail units at 1 uA
 
 * replica tail
 Xrtail  rtail  ibias  vss    vss  sg13_lv_nmos w=4u   l=4u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit of the stage tails

@@ -14,7 +14,7 @@ Xstage1 in   vthr o1p  o1n  tail1 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12
 
 * The band limit of the integration configuration is the gate capacitance of
 * the diode loads, about 50 fF on each output, with the drawn wiring, which puts
-* the stage-1 pole near 2 MHz once Cc1 floats. A separate CL1 only slowed the
+* the stage-1 pole near 4 MHz once Cc1 floats. A separate CL1 only slowed the
 * reset settling.
 
 * clamp and equalizer
@@ -31,8 +31,8 @@ Xcln1   o1n  o1n  o1p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps
 * Stage-1 offset storage
 * ------------------------------------------------------------------------------
 
-Xcc1p   i2p  o1p  cap_cmim w=12.85u l=12.85u  $ 250 fF against the stage-2 input and about 18 fF of drawn wiring, division 0.85 to 0.87
-Xcc1n   i2n  o1n  cap_cmim w=12.85u l=12.85u  $ matches Xcc1p
+Xcc1p   i2p  o1p  cap_cmim w=9.66u l=9.66u   $ 140 fF, division near 0.87 with the compact core's 3 fF of wiring, and with the loads it sets tau1 in the reset
+Xcc1n   i2n  o1n  cap_cmim w=9.66u l=9.66u   $ matches Xcc1p
 
 Xs1pn   i2p  oos1a vcm  vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ low resistance at 1.08 V, or Cgd of stage 2 makes an inductive output
 Xs1pp   i2p  oos1b vcm  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ equal to the NMOS, so their injection partly cancels
@@ -45,9 +45,6 @@ Xs1np   i2n  oos1b vcm  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p p
 
 Xstage2 i2p  i2n  o2p  o2n  tail2 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=3 wload=0.7u lload=14u  $ 2 uA for a fast reset, three fingers keep the input small against Cc1
 
-Xcl2p   o2p  vss  cap_cmim w=3.60u l=3.60u   $ 20 fF, keeps the latch charge sharing near 0.6 without slowing the reset much more
-Xcl2n   o2n  vss  cap_cmim w=3.60u l=3.60u   $ matches Xcl2p
-
 * clamp and equalizer
 Xeq2    o2p  eqa  o2n  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as Xeq1
 Xclp2   o2p  o2p  o2n  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as Xclp1
@@ -57,13 +54,17 @@ Xcln2   o2n  o2n  o2p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps
 * Stage-2 offset storage
 * ------------------------------------------------------------------------------
 
-Xcc2p   lp   o2p  cap_cmim w=9.94u l=9.94u   $ 150 fF against the latch pair at the strobe and about 15 fF of drawn wiring, division 0.83 to 0.86
-Xcc2n   ln   o2n  cap_cmim w=9.94u l=9.94u   $ matches Xcc2p
+Xcc2p   lp   o2p  cap_cmim w=8.95u l=8.95u   $ 120 fF against the latch pair at the strobe, division near 0.87, stage 2 still settles well inside its 0.4 us
+Xcc2n   ln   o2n  cap_cmim w=8.95u l=8.95u   $ matches Xcc2p
 
-Xs2pn   lp   oos2a vcml vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ small, its injection is not cancelled
-Xs2pp   lp   oos2b vcml vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ equal to the NMOS, so their injection partly cancels
-Xs2nn   ln   oos2a vcml vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ matches Xs2pn
-Xs2np   ln   oos2b vcml vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ matches Xs2pp
+* At 1.08 V both halves see only 0.48 to 0.6 V of gate drive at vcml, so a
+* 0.3 um gate sat in weak inversion near 220 kohm at ss_cold and its resistance
+* followed each sample's VT. The injection of the wider gates is common mode.
+
+Xs2pn   lp   oos2a vcml vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ conducts at ss_cold, 0.1 fC of channel charge is about 1 mV on Cc2
+Xs2pp   lp   oos2b vcml vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ equal to the NMOS, so their injection partly cancels
+Xs2nn   ln   oos2a vcml vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches Xs2pn
+Xs2np   ln   oos2b vcml vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches Xs2pp
 
 * ------------------------------------------------------------------------------
 * Latch
