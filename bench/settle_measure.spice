@@ -10,8 +10,11 @@
 * to the oos2 release, and the latch inputs from there up to the strobe,
 * because a state that differs but holds still at oos2 is stored on Cc2 and
 * cancelled, and whatever still moves after it reaches lp and ln.
-* The stage outputs and latch inputs of the hit and empty runs are written on
-* the 2 ns grid to settle_hit.txt and settle_empty.txt in the run folder.
+* lp - ln just before the strobe of the second cycle is also given in
+* electrons against each reference, through the probe slope that
+* cin_prelude.spice leaves in probe_slope_value. The stage outputs and latch
+* inputs of the hit and empty runs are written on the 2 ns grid to
+* settle_hit.txt and settle_empty.txt in the run folder.
 
 .control
 
@@ -22,8 +25,10 @@
 * first and a missing node stays missing.
 
 setplot const
-let settle_us = 0
-unlet settle_us
+foreach name settle_us settle_memory_e settle_residue_e strobe_hit_lp strobe_hit_ln strobe_empty_lp strobe_empty_ln strobe_long_lp strobe_long_ln
+  let {$name} = 0
+end
+unlet settle_us settle_memory_e settle_residue_e strobe_hit_lp strobe_hit_ln strobe_empty_lp strobe_empty_ln strobe_long_lp strobe_long_ln
 set settle_fault = 0
 
 let grid       = 2e-9
@@ -33,14 +38,16 @@ let qful       = 1e5 * 1.602177e-19
 let stretch    = 3e-6
 let fit_from   = 2e-6
 let fit_to     = 2.98e-6
-compose real_start    values 0 100e-9 300e-9 600e-9 1e-6
+compose real_start    values 0 $&release_eq $&release_rst $&release_oos1 $&release_oos2
 compose stretch_start values 0 3e-6 6e-6 9e-6 12e-6
+let read_early = 4e-9
 let window     = 8.8e-6 + real_start[4]
 let real_stop  = cycle + window
 let long_stop  = cycle + window + stretch_start[4] - real_start[4]
 let points     = floor(window / grid + 0.5)
 let first      = floor(cycle / grid + 0.5)
 let shift      = floor((stretch_start[4] - real_start[4]) / grid + 0.5)
+let read_point = floor((window - read_early) / grid + 0.5)
 
 set nodes  = ( in ibias xdut.vbp xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.o2p xdut.xcore.o2n xdut.xcore.lp xdut.xcore.ln )
 set labels = ( in ibias vbp o1p o1n o2p o2n lp ln )
@@ -100,10 +107,14 @@ reset
 tran 2n $&long_stop
 linearize $nodes
 set long_plot = $curplot
-alterparam release_eq   = 100e-9
-alterparam release_rst  = 300e-9
-alterparam release_oos1 = 600e-9
-alterparam release_oos2 = 1e-6
+let real_eq   = real_start[1]
+let real_rst  = real_start[2]
+let real_oos1 = real_start[3]
+let real_oos2 = real_start[4]
+alterparam release_eq   = $&real_eq
+alterparam release_rst  = $&real_rst
+alterparam release_oos1 = $&real_oos1
+alterparam release_oos2 = $&real_oos2
 
 * A transient that stopped early leaves a short grid.
 setplot const
@@ -166,6 +177,9 @@ while n le 9
   let compared   = (offset le real_start[4])
   if n gt 7
     let compared = (offset ge real_start[4])
+    let strobe_hit_{$label}   = trace[read_point]
+    let strobe_empty_{$label} = early[read_point]
+    let strobe_long_{$label}  = reference_long[read_point]
   end
   let outside    = (((miss_early gt 0) + (miss_long gt 0)) gt 0) * compared
   let late       = vecmax(outside * offset)
@@ -189,6 +203,23 @@ if abs(input_hit - input_empty) lt 20 * band * abs(input_empty)
 end
 
 * ------------------------------------------------------------------------------
+* Latch-input error in electrons
+* ------------------------------------------------------------------------------
+* The second cycle has no strobe, so lp - ln is read at the strobe time less
+* 4 ns. Dividing by the signed probe slope keeps the sign of the signal.
+
+set charge_fault = 0
+let slope = 0
+if $?probe_slope_value
+  let slope = $probe_slope_value
+end
+if not ((abs(slope) gt 0) and (abs(slope) lt 1e30))
+  echo "Error: the settle bench has no finite latch-input change per electron"
+  set charge_fault = 1
+end
+let per_electron = slope * 1.602177e-19
+
+* ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 
@@ -205,5 +236,10 @@ if $settle_fault eq 0
     let settle_us = settle_us + (settle_{$label}_us - settle_us) * (settle_{$label}_us gt settle_us)
   end
   print settle_us
+end
+if ($settle_fault eq 0) and ($charge_fault eq 0)
+  let settle_memory_e  = ((strobe_hit_lp - strobe_hit_ln) - (strobe_empty_lp - strobe_empty_ln)) / per_electron
+  let settle_residue_e = ((strobe_hit_lp - strobe_hit_ln) - (strobe_long_lp - strobe_long_ln)) / per_electron
+  print settle_memory_e settle_residue_e
 end
 .endc

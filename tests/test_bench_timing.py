@@ -6,8 +6,24 @@ import functools
 import math
 import unittest
 
-from test_bench_figures import settings
-from test_bench_measures import QE, run_deck
+from test_bench_figures import PARAM, settings, spice_number
+from test_bench_measures import CASES, QE, run_deck
+
+PHASES = CASES.parent.parent / "bench" / "settle_phases.spice"
+
+
+def phase_ticks():
+    # The release defaults of the settle bench refer to these, so only the
+    # tick lines hold plain numbers.
+    ticks = {}
+    for line in PHASES.read_text().splitlines():
+        match = PARAM.match(line)
+        if match and match.group(1).startswith("tick_"):
+            ticks[match.group(1)] = spice_number(match.group(2))
+    return ticks
+
+
+TICKS = phase_ticks()
 
 EDGE_S = 2e-9
 STEP_S = 2e-9
@@ -16,9 +32,12 @@ MODEL_STOP_S = 0.8e-6
 BAND = 1e-3
 VRESET = 0.45
 FULL_SCALE_E = 1e5
-RELEASE_EQ_S = 100e-9
-RELEASE_RST_S = 300e-9
-EXTRA_S = 5.3e-6
+RELEASE_EQ_S = TICKS["tick_eq"]
+RELEASE_RST_S = TICKS["tick_rst"]
+RELEASE_OOS1_S = TICKS["tick_oos1"]
+RELEASE_OOS2_S = TICKS["tick_oos2"]
+STRETCH_S = 3e-6
+EXTRA_S = 2 * STRETCH_S - (RELEASE_OOS2_S - RELEASE_RST_S)
 STROBE_US = 9.8
 
 CIN_TOLERANCE = 0.001
@@ -217,7 +236,7 @@ class TestSettle(StandInChecks, unittest.TestCase):
 
     def test_input_drift_is_not_settling(self):
         # case strength
-        # Over the 5.3 us that the long phases add, 1 mV/us moves the input
+        # Over the 5.2 us that the long phases add, 1 mV/us moves the input
         # by ten times its band, so a raw comparison would count it.
         drift = settings("settle_drift.sp")["drift"]
         self.assertGreater(drift * EXTRA_S, 10 * BAND * VRESET)

@@ -7,13 +7,13 @@
 
 .param vdd       = 1.2
 .param cin       = 100f
-.param input_tau = 40n
+.param input_tau = 25n
 .param drift     = 0
 .param sensor_on = 1
 
-.param level1p   = 0.60
-.param gain1p    = 3
-.param tau1p     = 30n
+.param level1p   = 0.50
+.param gain1p    = 4
+.param tau1p     = 12n
 .param level1n   = 0.55
 .param gain1n    = -0.5
 .param tau1n     = 30n
@@ -29,6 +29,11 @@
 
 .include settle_fixture.spice
 .include settle_core.spice
+
+* probe slope that cin_prelude.spice leaves in the real bench
+.control
+set probe_slope_value = 1e15
+.endc
 
 .include ../../bench/settle_measure.spice
 .end

@@ -3,7 +3,7 @@
 
 .param vdd       = 1.2
 .param cin       = 100f
-.param input_tau = 40n
+.param input_tau = 25n
 .param drift     = 0
 .param sensor_on = 1
 
@@ -45,6 +45,11 @@ cs3n ln  vss 10f
 s2p  lpx vcml oos2 vss store_switch
 s2n  ln  vcml oos2 vss store_switch
 .ends standin_core
+
+* probe slope that cin_prelude.spice leaves in the real bench
+.control
+set probe_slope_value = 1e15
+.endc
 
 .include ../../bench/settle_measure.spice
 .end

@@ -3,7 +3,7 @@
 
 .param vdd       = 1.2
 .param cin       = 100f
-.param input_tau = 40n
+.param input_tau = 25n
 .param drift     = 0
 .param sensor_on = 1
 
@@ -25,6 +25,11 @@
 
 .include settle_fixture.spice
 .include settle_core.spice
+
+* probe slope that cin_prelude.spice leaves in the real bench
+.control
+set probe_slope_value = 1e15
+.endc
 
 .include ../../bench/settle_measure.spice
 .end
