@@ -12,12 +12,12 @@
 .param release_eq   = 100n
 .param release_rst  = 200n
 .param kick_input   = 400n
-.param release_oos1 = 1.6u
-.param kick_output  = 1.8u
-.param test_off     = 3.6u
-.param release_oos2 = 3.7u
-.param hit_time     = 3.8u
-.param stop_time    = 5.6u
+.param release_oos1 = 2u
+.param kick_output  = 2.2u
+.param test_off     = 4.2u
+.param release_oos2 = 4.3u
+.param hit_time     = 4.4u
+.param stop_time    = 7u
 
 .param kick         = 0
 .param q_input      = {300 * 1.602177e-19}
@@ -157,9 +157,11 @@ let latch      = ({$kicked_plot}.xdut.xcore.lp - {$kicked_plot}.xdut.xcore.ln) -
 * ------------------------------------------------------------------------------
 * The deviation is taken from the mean of the last 20 ns of the hold. A line
 * is fitted to its log from the first point below 30 % of its peak to the first
-* below 3 %. Up to there the deviation must not rise by more than 0.2 % of the
-* peak from one point to the next, after it must stay inside 3 %, and the hold
-* must run on for three fitted time constants.
+* below 3 %. In that window the deviation must not rise by more than 0.2 % of
+* the peak from one point to the next, after it the deviation must stay inside
+* 3 %, and the hold must run on for three fitted time constants. The check
+* starts at the window, because for some tens of ns after a hit the stages
+* still slew into saturation and kick the lines again.
 
 let n = 1
 while n le 4
@@ -194,7 +196,7 @@ while n le 4
     echo "Error: the $figure fit has fewer than 20 points between 30 % and 3 % of its peak"
     set fit_fault = 1
   else
-    let rises = size[peak_index + 1, finish] - size[peak_index, finish - 1]
+    let rises = size[start + 1, finish] - size[start, finish - 1]
     let late  = abs(deviation[finish, count - 1])
     if vecmax(rises) gt rise_limit * peak
       echo "Error: the $figure decay is not monotonic"

@@ -4,26 +4,30 @@
 
 import functools
 import math
+import re
 import unittest
 
 from test_bench_figures import PARAM, settings, spice_number
 from test_bench_measures import CASES, QE, run_deck
 
-PHASES = CASES.parent.parent / "bench" / "settle_phases.spice"
+BENCH = CASES.parent.parent / "bench"
 
 
-def phase_ticks():
-    # The release defaults of the settle bench refer to these, so only the
-    # tick lines hold plain numbers.
-    ticks = {}
-    for line in PHASES.read_text().splitlines():
+def plain_params(path):
+    # the .param lines of a bench file that hold plain numbers
+    values = {}
+    for line in path.read_text().splitlines():
         match = PARAM.match(line)
-        if match and match.group(1).startswith("tick_"):
-            ticks[match.group(1)] = spice_number(match.group(2))
-    return ticks
+        if match:
+            try:
+                values[match.group(1)] = spice_number(match.group(2))
+            except ValueError:
+                continue
+    return values
 
 
-TICKS = phase_ticks()
+TICKS = plain_params(BENCH / "settle_phases.spice")
+TAU_TIMING = plain_params(BENCH / "settle_tau_measure.spice")
 
 EDGE_S = 2e-9
 STEP_S = 2e-9
@@ -39,9 +43,21 @@ RELEASE_OOS2_S = TICKS["tick_oos2"]
 STRETCH_S = 3e-6
 EXTRA_S = 2 * STRETCH_S - (RELEASE_OOS2_S - RELEASE_RST_S)
 STROBE_US = 9.8
+READ_S = STROBE_US * 1e-6 - 4e-9
+
+TAU_GRID_S = 2e-9
+TAU_PULSE_S = 40e-9
+TAU_LEAST_POINTS = 20
+TAU_HOLD_TAUS = 3
+BUMP_DELAY_S = 120e-9
 
 CIN_TOLERANCE = 0.001
 COUNT_TOLERANCE = 1e-6
+ELECTRON_TOLERANCE_E = 0.05
+TAU_TOLERANCE = 0.02
+RESISTANCE_TOLERANCE = 0.005
+
+SLOPE = re.compile(r"^set probe_slope_value = (\S+)$", re.MULTILINE)
 
 # ------------------------------------------------------------------------------
 # Settle stand-ins
@@ -122,6 +138,29 @@ def settle_model(deck):
         long = last_outside(trace, settled)
         times[name] = {"early": early, "long": long, "both": max(early, long)}
     return times
+
+
+# ------------------------------------------------------------------------------
+# Latch-input error stand-ins
+# ------------------------------------------------------------------------------
+# In settle_strobe_core.spice, lp - ln grows from the oos2 release by
+# memory_gain * mem + residue_v * exp(-closed) each microsecond. mem is the
+# peak of the input above vreset (the full-scale hit or nothing), and closed
+# is the time that oos1 has been closed since time zero, in microseconds. Each
+# 2 ns edge counts for half its length.
+
+def strobe_errors_e(deck):
+    # settle_memory_e and settle_residue_e
+    p = settings(deck)
+    slope = float(SLOPE.search((CASES / deck).read_text()).group(1))
+    grown_us = (READ_S - RELEASE_OOS2_S - EDGE_S / 2) * 1e6
+    closed_real_us = (2 * RELEASE_OOS1_S + EDGE_S / 2) * 1e6
+    closed_long_us = (RELEASE_OOS1_S + EDGE_S / 2 + 3 * STRETCH_S) * 1e6
+    peak = FULL_SCALE_E * QE / p["cin"]
+    empty = grown_us * p["residue_v"] * math.exp(-closed_real_us)
+    hit = empty + grown_us * p["memory_gain"] * peak
+    long = grown_us * p["residue_v"] * math.exp(-closed_long_us)
+    return (hit - empty) / (slope * QE), (hit - long) / (slope * QE)
 
 
 # ------------------------------------------------------------------------------
@@ -277,6 +316,153 @@ class TestSettle(StandInChecks, unittest.TestCase):
         run = run_deck("settle_no_lp.sp")
         self.assert_failed(run, "settle_us")
         self.assert_failed(run, "settle_lp_us")
+
+
+# ------------------------------------------------------------------------------
+# Latch-input error in electrons
+# ------------------------------------------------------------------------------
+
+class TestSettleElectrons(StandInChecks, unittest.TestCase):
+
+    DECKS = ["settle_strobe_error.sp", "settle_strobe_inverted.sp"]
+
+    def test_runs_clean(self):
+        for deck in self.DECKS:
+            with self.subTest(deck=deck):
+                self.assert_clean(run_deck(deck))
+
+    def test_memory_and_residue(self):
+        for deck in self.DECKS:
+            run = run_deck(deck)
+            memory_e, residue_e = strobe_errors_e(deck)
+            for name, expected in (("settle_memory_e", memory_e), ("settle_residue_e", residue_e)):
+                with self.subTest(deck=deck, name=name):
+                    self.assertAlmostEqual(run.value(name), expected, delta=ELECTRON_TOLERANCE_E)
+
+    def test_case_strength(self):
+        # case strength
+        # The two references differ by over 10 e in each deck, and the second
+        # deck has a negative slope, so a swapped reference, a lost sign or a
+        # slope taken by its magnitude misses by far more than the tolerance.
+        for deck in self.DECKS:
+            with self.subTest(deck=deck):
+                memory_e, residue_e = strobe_errors_e(deck)
+                self.assertGreater(abs(memory_e - residue_e), 10)
+                self.assertGreater(min(abs(memory_e), abs(residue_e)), 10)
+        self.assertGreater(strobe_errors_e("settle_strobe_error.sp")[0], 0)
+        self.assertLess(strobe_errors_e("settle_strobe_inverted.sp")[0], 0)
+
+    def test_missing_slope(self):
+        for deck in ("settle_strobe_no_slope.sp", "settle_strobe_nan_slope.sp"):
+            run = run_deck(deck)
+            for name in ("settle_memory_e", "settle_residue_e"):
+                with self.subTest(deck=deck, name=name):
+                    self.assert_failed(run, name)
+
+
+# ------------------------------------------------------------------------------
+# Reset-configuration time constants
+# ------------------------------------------------------------------------------
+# Every line of settle_tau_fixture.spice is a first-order RC, so each figure is
+# the deck's own time constant and oos2_kohm is r_switch.
+
+TAU_FIGURES = {
+    "tau1_ns":      "tau_stage1",
+    "tau2_ns":      "tau_stage2",
+    "ibias_tau_ns": "tau_ibias",
+    "vbp_tau_ns":   "tau_vbp",
+}
+
+
+class TestSettleTau(StandInChecks, unittest.TestCase):
+
+    DECKS = ["settle_tau_stage1_slower.sp", "settle_tau_stage2_slower.sp"]
+
+    def assert_tau(self, run, figure):
+        expected_ns = settings(run.deck)[TAU_FIGURES[figure]] * 1e9
+        self.assertLess(abs(run.value(figure) / expected_ns - 1), TAU_TOLERANCE,
+                        f"{run.deck} {figure}: {run.value(figure)} against {expected_ns}")
+
+    def test_runs_clean(self):
+        for deck in self.DECKS:
+            with self.subTest(deck=deck):
+                self.assert_clean(run_deck(deck))
+
+    def test_time_constants(self):
+        for deck in self.DECKS:
+            run = run_deck(deck)
+            for figure in TAU_FIGURES:
+                with self.subTest(deck=deck, figure=figure):
+                    self.assert_tau(run, figure)
+
+    def test_on_resistance(self):
+        for deck in self.DECKS:
+            with self.subTest(deck=deck):
+                expected_kohm = settings(deck)["r_switch"] / 1e3
+                measured_kohm = run_deck(deck).value("oos2_kohm")
+                self.assertLess(abs(measured_kohm / expected_kohm - 1), RESISTANCE_TOLERANCE)
+
+    def test_pairs_in_both_orders(self):
+        # case strength
+        # Each pair differs by a factor of 2, one way in each deck, so figures
+        # that swapped their traces would miss by 100 % in both.
+        first, second = (settings(deck) for deck in self.DECKS)
+        for slower, faster in (("tau_stage1", "tau_stage2"), ("tau_ibias", "tau_vbp")):
+            with self.subTest(pair=(slower, faster)):
+                self.assertGreaterEqual(first[slower], 2 * first[faster])
+                self.assertGreaterEqual(second[faster], 2 * second[slower])
+        self.assertNotEqual(first["r_switch"], second["r_switch"])
+
+    def test_missing_node(self):
+        run = run_deck("settle_tau_no_o1n.sp")
+        self.assert_failed(run, "tau1_ns")
+        for figure in ("tau2_ns", "ibias_tau_ns", "vbp_tau_ns"):
+            with self.subTest(figure=figure):
+                self.assert_tau(run, figure)
+
+    def test_overshoot(self):
+        # case strength
+        # A series RLC of damping 0.6 overshoots by 9.5 %, three times the
+        # band that the decay must keep after the window.
+        p = settings("settle_tau_overshoot.sp")
+        damping = 0.5 * 1e3 * math.sqrt(p["tau_stage1"] / 1e3 / p["l_stage1"])
+        self.assertGreater(math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2)), 0.09)
+        run = run_deck("settle_tau_overshoot.sp")
+        self.assert_failed(run, "tau1_ns")
+        self.assert_tau(run, "tau2_ns")
+
+    def test_not_monotonic(self):
+        # case strength
+        # The second kick takes a tenth of the first off vbp again, inside the
+        # window from 30 % to 3 %.
+        p, fixture = settings("settle_tau_bump.sp"), settings("settle_tau_fixture.spice")
+        first_kick = FULL_SCALE_E * QE / fixture["c_input"] * fixture["c_kick"]
+        self.assertGreater(p["q_bump"] / first_kick, 0.09)
+        self.assertLess(math.log(1 / 0.3) * p["tau_vbp"], BUMP_DELAY_S)
+        self.assertGreater(math.log(1 / 0.03) * p["tau_vbp"], BUMP_DELAY_S)
+        run = run_deck("settle_tau_bump.sp")
+        self.assert_failed(run, "vbp_tau_ns")
+        self.assert_tau(run, "ibias_tau_ns")
+
+    def test_too_few_points(self):
+        # case strength
+        # From 30 % to 3 % takes ln(10) time constants.
+        tau = settings("settle_tau_fast.sp")["tau_stage2"]
+        self.assertLess(math.log(10) * tau / TAU_GRID_S, TAU_LEAST_POINTS)
+        run = run_deck("settle_tau_fast.sp")
+        self.assert_failed(run, "tau2_ns")
+        self.assert_tau(run, "tau1_ns")
+
+    def test_hold_too_short(self):
+        # case strength
+        # The decay reaches 3 % ln(1 / 0.03) time constants after the end of the
+        # 40 ns kick, and the hold ends at test_off.
+        tau = settings("settle_tau_slow.sp")["tau_stage2"]
+        hold = TAU_TIMING["test_off"] - TAU_TIMING["kick_output"] - TAU_PULSE_S
+        self.assertLess(hold - math.log(1 / 0.03) * tau, TAU_HOLD_TAUS * tau)
+        run = run_deck("settle_tau_slow.sp")
+        self.assert_failed(run, "tau2_ns")
+        self.assert_tau(run, "tau1_ns")
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,15 @@
+* settle_tau_fast.sp : stand-in whose stage 2 decays within a few grid points
+* ==============================================================================
+
+.param vdd        = 1.2
+.param tau_stage1 = 80n
+.param tau_stage2 = 5n
+.param tau_ibias  = 120n
+.param tau_vbp    = 60n
+.param r_switch   = 150k
+
+.include settle_tau_fixture.spice
+.include settle_tau_core.spice
+
+.include ../../bench/settle_tau_measure.spice
+.end
