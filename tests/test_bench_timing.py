@@ -50,6 +50,7 @@ TAU_PULSE_S = 40e-9
 TAU_LEAST_POINTS = 20
 TAU_HOLD_TAUS = 3
 BUMP_DELAY_S = 120e-9
+CLOSED_SCALE_US = 4
 
 CIN_TOLERANCE = 0.001
 COUNT_TOLERANCE = 1e-6
@@ -144,23 +145,30 @@ def settle_model(deck):
 # Latch-input error stand-ins
 # ------------------------------------------------------------------------------
 # In settle_strobe_core.spice, lp - ln grows from the oos2 release by
-# memory_gain * mem + residue_v * exp(-closed) each microsecond. mem is the
-# peak of the input above vreset (the full-scale hit or nothing), and closed
-# is the time that oos1 has been closed since time zero, in microseconds. Each
-# 2 ns edge counts for half its length.
+# memory_gain * mem + residue_v * exp(-closed / 4) each microsecond. mem is
+# the peak of the input above vreset (the full-scale hit or nothing), and
+# closed is the time that oos1 has been closed since time zero, in
+# microseconds. Each 2 ns edge counts for half its length.
 
-def strobe_errors_e(deck):
-    # settle_memory_e and settle_residue_e
+def strobe_readings(deck):
+    # lp - ln of the hit, empty and long-phase cycles at their reads, and the
+    # latch-input change per electron
     p = settings(deck)
     slope = float(SLOPE.search((CASES / deck).read_text()).group(1))
     grown_us = (READ_S - RELEASE_OOS2_S - EDGE_S / 2) * 1e6
     closed_real_us = (2 * RELEASE_OOS1_S + EDGE_S / 2) * 1e6
     closed_long_us = (RELEASE_OOS1_S + EDGE_S / 2 + 3 * STRETCH_S) * 1e6
     peak = FULL_SCALE_E * QE / p["cin"]
-    empty = grown_us * p["residue_v"] * math.exp(-closed_real_us)
+    empty = grown_us * p["residue_v"] * math.exp(-closed_real_us / CLOSED_SCALE_US)
     hit = empty + grown_us * p["memory_gain"] * peak
-    long = grown_us * p["residue_v"] * math.exp(-closed_long_us)
-    return (hit - empty) / (slope * QE), (hit - long) / (slope * QE)
+    long = grown_us * p["residue_v"] * math.exp(-closed_long_us / CLOSED_SCALE_US)
+    return hit, empty, long, slope * QE
+
+
+def strobe_errors_e(deck):
+    # settle_memory_e and settle_residue_e
+    hit, empty, long, per_electron = strobe_readings(deck)
+    return (hit - empty) / per_electron, (hit - long) / per_electron
 
 
 # ------------------------------------------------------------------------------
@@ -344,11 +352,16 @@ class TestSettleElectrons(StandInChecks, unittest.TestCase):
         # The two references differ by over 10 e in each deck, and the second
         # deck has a negative slope, so a swapped reference, a lost sign or a
         # slope taken by its magnitude misses by far more than the tolerance.
+        # The long-phase cycle holds over 5 e at its own read and nothing at
+        # the real cycle's read time, when its oos2 is still closed, so a read
+        # that is not aligned on the oos2 release misses too.
         for deck in self.DECKS:
             with self.subTest(deck=deck):
                 memory_e, residue_e = strobe_errors_e(deck)
+                _, _, long, per_electron = strobe_readings(deck)
                 self.assertGreater(abs(memory_e - residue_e), 10)
                 self.assertGreater(min(abs(memory_e), abs(residue_e)), 10)
+                self.assertGreater(abs(long / per_electron), 5)
         self.assertGreater(strobe_errors_e("settle_strobe_error.sp")[0], 0)
         self.assertLess(strobe_errors_e("settle_strobe_inverted.sp")[0], 0)
 

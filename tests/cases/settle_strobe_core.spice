@@ -2,7 +2,7 @@
 * settle_strobe_core.spice : stand-in with a set latch-input error
 * ==============================================================================
 * The deck sets memory_gain (V/V) and residue_v (V). From the oos2 release,
-* lp - ln grows by (memory_gain * mem + residue_v * exp(-closed)) each
+* lp - ln grows by (memory_gain * mem + residue_v * exp(-closed / 4)) each
 * microsecond. mem holds the peak of the input above vreset since time zero,
 * and closed is the time in microseconds that oos1 has been closed since time
 * zero, so the hit, the empty and the long-phase cycles each give a closed
@@ -30,7 +30,7 @@ copen   open   vss    1p
 ropen   open   vss    1e15
 
 * latch inputs
-bdiff   diff   vss    V = v(open) * ({memory_gain} * v(mem) + {residue_v} * exp(-v(closed)))
+bdiff   diff   vss    V = v(open) * ({memory_gain} * v(mem) + {residue_v} * exp(-v(closed) / 4))
 blp     lp     vss    V = v(vcml) + 0.5 * v(diff)
 bln     ln     vss    V = v(vcml) - 0.5 * v(diff)
 .ends standin_core
