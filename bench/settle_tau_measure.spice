@@ -64,9 +64,9 @@ iinput    0              in             pulse(0 {kick * q_input / 2n} {kick_inpu
 * stage 2, oos1 open and oos2 closed
 * Stage 2 is kicked on its outputs. Through i2p it follows a step within about
 * 20 ns, and only a few percent of its response carry the time constant of o2
-* on Cc2, too little for the fit. The charge is spread over 40 ns because lp
-* is held only through the oos2 switch, and a faster kick lets lp recover
-* through it during the first part of the decay.
+* on Cc2, too little for the fit. The charge is spread over 40 ns, so that the
+* fast recovery of lp through the oos2 switch (some 200 kohm at ss_cold) is
+* mostly over when the decay falls to 30 %.
 ioutp     0              xdut.xcore.o2p pulse(0 {kick * q_output / 40n} {kick_output} 0.5n 0.5n 39.5n)
 ioutn     xdut.xcore.o2n 0              pulse(0 {kick * q_output / 40n} {kick_output} 0.5n 0.5n 39.5n)
 
@@ -77,7 +77,8 @@ itestp    0              xdut.xcore.lp  pwl(0 {kick * i_test} {test_off} {kick *
 itestn    xdut.xcore.ln  0              pwl(0 {kick * i_test} {test_off} {kick * i_test} {test_off + 2n} 0)
 
 * bias lines, every switch open
-* A 100 ke hit in 2 ns on the input kicks ibias and vbp as a counted hit does.
+* A 100 ke hit, delivered in 2 ns on the input, kicks ibias and vbp through the
+* stages as a full-scale hit does.
 ihit      0              in             pulse(0 {kick * q_hit / 2n} {hit_time} 0.5n 0.5n 1.5n)
 
 .control
