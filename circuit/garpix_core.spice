@@ -54,7 +54,7 @@ Xcln2   o2n  o2n  o2p  vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps
 * Stage-2 offset storage
 * ------------------------------------------------------------------------------
 
-Xcc2p   lp   o2p  cap_cmim w=8.95u l=8.95u   $ 120 fF against the latch pair at the strobe, division near 0.87, stage 2 still settles well inside its 0.4 us
+Xcc2p   lp   o2p  cap_cmim w=8.95u l=8.95u   $ 120 fF against the latch pair at the strobe, division near 0.87
 Xcc2n   ln   o2n  cap_cmim w=8.95u l=8.95u   $ matches Xcc2p
 
 * At 1.08 V both halves see only 0.48 to 0.6 V of gate drive at vcml, so a
