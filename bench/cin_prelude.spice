@@ -58,6 +58,14 @@ let diff_charge  = (input_charge - input_step) - ($drift_charge_value - $drift_s
 let latch_by_step   = (latch_step - latch_before) - ($latch_step_empty_value - $latch_before_empty_value)
 let latch_by_charge = (latch_charge - latch_step) - ($latch_charge_empty_value - $latch_step_empty_value)
 
+* The 470 e probe moves the input by about 1.2 mV. A few uV of numerical noise
+* would otherwise pass for a response, so a smaller change is no reading, and
+* the charge per volt is left infinite for every figure after it.
+if abs(diff_charge) lt 1e-6
+  echo "Error: the probe charge moved the input by less than 1 uV"
+  let diff_charge = 0
+end
+
 * charge per volt
 let cpv         = 7.530232e-17 * abs(diff_step) / (1e-3 * abs(diff_charge))
 let cin_ff      = cpv / 1e-15
