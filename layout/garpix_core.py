@@ -190,7 +190,7 @@ def put(kit, target, pcell, frame, x, y, orient, align, draw):
     return {name: (layer, trans * box) for name, (layer, box) in anchors.items()}
 
 
-def mos(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", dummy=False, swap=False, axis=False):
+def mos(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", dummy=False, swap=False, axis=False, drain=BAR_D):
     """One MOS with a poly gate bar beyond its drain and source bars on Metal2 on the other side."""
     pcell = kit.cell(kind, w=um(w), l=um(l), ng=str(ng))
     activ = kit.boxes(pcell, "activ")[0]
@@ -203,11 +203,14 @@ def mos(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", dummy=False, 
         anchors = {}
         bar = h + GATE_GAP
         left, right = min(p.left for p in polys), max(p.right for p in polys)
+        if len(polys) == 1 and right - left > 1.0:
+            # A long single gate is contacted at its drain end only, to keep the poly short.
+            left = right - 0.5
         if right - left < 0.5:
             middle = (left + right) / 2
             left, right = middle - 0.25, middle + 0.25
         for p in polys:
-            canvas.box("poly", p.left, p.top - 0.01, p.right, bar + 0.05)
+            canvas.box("poly", max(p.left, left), p.top - 0.01, min(p.right, right), bar + 0.05)
         canvas.box("poly", left, bar, right, bar + CONT + 0.14)
         count = int((right - left - 0.14 + 0.18) / (CONT + 0.18) + 1e-9)
         start = (left + right) / 2 - (count * CONT + (count - 1) * 0.18) / 2
@@ -232,7 +235,7 @@ def mos(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", dummy=False, 
                 canvas.square("m2", end, -0.4, PAD)
                 anchors[role] = ("m2", pya.DBox(end - 0.2, -0.6, end + 0.2, -0.2))
             return anchors
-        for role, depth in (("s", BAR_S), ("d", BAR_D)):
+        for role, depth in (("s", BAR_S), ("d", drain)):
             mine = [s for k, s in enumerate(strips) if ((k % 2 == 1) == (role == "d")) != swap]
             yb = -depth
             for s in mine:
@@ -255,7 +258,7 @@ def cap(kit, target, w, l, x, y, orient="R0", align="l", exit_x=0.82):
     def draw(canvas):
         # top plate: TopMetal1 strap, TopVia1 on a Metal5 island, down to Metal4
         top = l + 1.35
-        canvas.box("tm1", exit_x - 0.82, l - 2.0, exit_x + 0.82, l + 2.0)
+        canvas.box("tm1", exit_x - 0.82, l - 0.8, exit_x + 0.82, l + 2.0)
         canvas.square("tv1", exit_x, top, 0.42)
         canvas.box("m5", exit_x - 0.5, top - 0.5, exit_x + 0.5, top + 0.5)
         for dx in (-0.23, 0.23):
@@ -275,10 +278,11 @@ def cap(kit, target, w, l, x, y, orient="R0", align="l", exit_x=0.82):
     return put(kit, target, pcell, pya.DBox(0, 0, w, l), x, y, orient, align, draw)
 
 
-def rows(kit, target, kind, w, l, ng, count, x, y, pitch):
+def rows(kit, target, kind, w, l, ng, count, x, y, pitch, drain=BAR_D):
     """A many-fingered device as count rows stacked at pitch, right-aligned at x and joined at that end on Metal3."""
     share = [ng // count + (k < ng % count) for k in range(count)]
-    parts = [mos(kit, target, kind, w * n / ng, l, n, x, y + k * pitch, "R0", "r") for k, n in enumerate(share)]
+    parts = [mos(kit, target, kind, w * n / ng, l, n, x, y + k * pitch, "R0", "r", drain=drain)
+             for k, n in enumerate(share)]
     joins = {}
     for role in "sdg":
         layer, first = parts[0][role]
@@ -381,6 +385,7 @@ A          = AXIS
 CAP_EXIT   = 2.64    # top plate exit from the inner edge, under the gate of the next pair
 BLEED_ROWS = 3
 ROW_PITCH  = 2.6
+ROW_WIDE   = (2.8, BAR_D + 0.3)    # pitch and drain bar of stage 1, whose outputs have the tighter budget
 
 PLACE = [
     # name    device              x          y       orient  align  part
@@ -392,8 +397,8 @@ PLACE = [
     ("dum1t", "xstage1.xinp",     A - 5.96,  5.15,   "MX",   "r",   "dummy"),
     ("cln1",  "xcln1",            A - 9.6,   4.2,    "R0",   "r",   "all"),
     ("eq1",   "xeq1",             A,         7.7,    "R0",   "c",   "axis"),
-    ("bld1",  "xstage1.xbldn",    20.0,      10.2,   "R0",   "r",   "rows"),
-    ("ld1",   "xstage1.xloadn",   20.0,      18.0,   "R0",   "r",   "all"),
+    ("bld1",  "xstage1.xbldn",    20.0,      10.5,   "R0",   "r",   "rows"),
+    ("ld1",   "xstage1.xloadn",   20.0,      18.8,   "R0",   "r",   "all"),
     ("cc1",   "xcc1n",            A - 1.35,  9.6,    "MY",   "r",   "cap"),
 
     # stage 2
@@ -449,7 +454,7 @@ TAPS = [
 ]
 
 NWELLS = [
-    (0.0,   7.1,   20.4,  19.9),
+    (0.0,   7.1,   20.4,  20.0),
     (20.4,  18.3,  A - 10.3, 20.6),
     (0.0,   27.2,  20.4,  39.05),
     (20.4,  33.8,  A - 8.4, 35.5),
@@ -833,7 +838,8 @@ def build():
             continue
         if part == "rows":
             w, l, ng = sizes[device]
-            board.anchors[name] = rows(kit, target, kinds[device], w, l, ng, BLEED_ROWS, x, y, ROW_PITCH)
+            pitch, drain = ROW_WIDE if name == "bld1" else (ROW_PITCH, BAR_D)
+            board.anchors[name] = rows(kit, target, kinds[device], w, l, ng, BLEED_ROWS, x, y, pitch, drain)
             continue
         w, l, ng = part_size(sizes, device, part)
         if align == "c":
