@@ -55,7 +55,8 @@ flow:
 # ------------------------------------------------------------------------------
 # Layout of the core
 # ------------------------------------------------------------------------------
-# The script reads every device size from circuit/ when it runs.
+# The script reads the size of every device from circuit/ when it runs, and
+# nothing else of the netlists.
 
 KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -75,8 +76,12 @@ $(CORE_GDS): layout/garpix_core.py $(wildcard circuit/*.spice)
 layout-plot: $(CORE_GDS) layout/plot_layout.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd gds=$(CORE_GDS) -rd png=doc/garpix_core_layout.png -r layout/plot_layout.py
 
+# The wiring print sums the extracted Cw capacitors of each listed net.
+
 layout-check: $(CORE_GDS)
 	$(SIGNOFF) run --only drc,lvs signoff/garpix_core.toml
+	$(SIGNOFF) extract signoff/garpix_core.toml
+	$(PYTHON) layout/core_wiring.py build/extracted/garpix_core.spice --gds $(CORE_GDS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
