@@ -284,11 +284,15 @@ def rows(kit, target, kind, w, l, ng, count, x, y, pitch, drain=BAR_D):
     parts = [mos(kit, target, kind, w * n / ng, l, n, x, y + k * pitch, "R0", "r", drain=drain)
              for k, n in enumerate(share)]
     joins = {}
+    last = max(parts[0][role][1].right for role in "sd") - 0.25
     for role in "sdg":
         layer, first = parts[0][role]
-        xj = first.right - (0.8 if role == "g" else 0.2)
+        # The gate join stands clear of the last strip, so a shorter row still misses it.
+        xj = last + 0.6 if role == "g" else first.right - 0.25
         ys = [p[role][1].center().y for p in parts]
         for p, yj in zip(parts, ys):
+            if role == "g":
+                target.box("m1", p[role][1].right - 0.1, yj - 0.13, xj, yj + 0.13)
             target.stack(p[role][0], "m3", xj, yj)
         target.box("m3", xj - WIRE / 2, ys[0] - WIRE / 2, xj + WIRE / 2, ys[-1] + WIRE / 2)
         joins[role] = ("m3", pya.DBox(xj - WIRE / 2, ys[0], xj + WIRE / 2, ys[-1]))
@@ -385,7 +389,7 @@ A          = AXIS
 CAP_EXIT   = 2.64    # top plate exit from the inner edge, under the gate of the next pair
 BLEED_ROWS = 3
 ROW_PITCH  = 2.6
-ROW_WIDE   = (2.8, BAR_D + 0.3)    # pitch and drain bar of stage 1, whose outputs have the tighter budget
+ROW_WIDE   = (2.8, BAR_D + 0.3)    # stage-1 rows, drain bar moved off the source bar
 
 PLACE = [
     # name    device              x          y       orient  align  part
