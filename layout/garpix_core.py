@@ -378,11 +378,13 @@ def crossing(canvas, axis, y_near, y_far, d_near, d_far):
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# Left half, mirrored about x = AXIS. Each row places one drawn device: a whole
-# device, half of one that is split over the two halves (tails, and the
-# quadrants of the cross-quads), a dummy with the finger of the named device,
-# or a bleeder as rows. Positions are the lower left corner of the active area
-# or of the MIM, or its lower right with align "r", or its middle with "c".
+# Left half, mirrored about x = AXIS. Each row places one drawn device, by its
+# part: "all" of it, "swap" with source and drain exchanged, "half" of one that
+# is split over the two halves (tails, and the quadrants of the cross-quads),
+# a "dummy" with the finger of the named device, a bleeder as "rows", a "cap",
+# or an "axis" device drawn once on the axis ("axis2" in two fingers).
+# Positions are the lower left corner of the active area or of the MIM, or its
+# lower right with align "r", or its middle with "c".
 
 AXIS       = 36.0
 A          = AXIS
@@ -553,7 +555,6 @@ def half_nets(board):
         "i2p": [("m2", "ip2/g:r", (A - 0.45, "ip2/g"))],
         "vcm": [
             ("m2", "s1p/s", "s1n/s"),
-
             ("m3", (A - 10.3, "s1n/s"), (A - 10.3, BUS1["vcm"])),
             ("via", "m2", "m3", (A - 10.3, "s1n/s")),
             ("via", "m2", "m3", (A - 10.3, BUS1["vcm"])),
@@ -808,7 +809,7 @@ LABELS = [
 
 def part_size(sizes, device, part):
     w, l, ng = sizes[device]
-    if part in ("half", "axis_half"):
+    if part == "half":
         return (w / 2, l, ng // 2) if ng % 2 == 0 else (w / 2, l, ng)
     if part == "axis2":
         # Two fingers with the drain between them on the axis, so the device is its own mirror image.
