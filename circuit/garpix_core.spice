@@ -43,7 +43,7 @@ Xs1np   i2n  oos1b vcm  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p p
 * Stage 2
 * ------------------------------------------------------------------------------
 
-Xstage2 i2p  i2n  o2p  o2n  tail2 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=3 wload=0.7u lload=14u  $ 2 uA for a fast reset, three fingers keep the input small against Cc1
+Xstage2 i2p  i2n  o2p  o2n  tail2 vbn vbp vdd vss preamp_stage ntail=8 nbleed=12 npair=2 wpair=0.9u wload=0.7u lload=14u  $ 2 uA for a fast reset, 1.44 um2 keeps the input small against Cc1, two fingers a side for one cross-quad
 
 * clamp and equalizer
 Xeq2    o2p  eqa  o2n  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as Xeq1

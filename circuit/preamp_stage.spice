@@ -3,19 +3,19 @@
 * ==============================================================================
 * The tail and the bleeders are built from the unit devices of garpix_bias, so
 * their currents follow ibias by finger count: ntail units of 0.25 uA, and
-* nbleed quarter units of 62.5 nA in each branch, and npair fingers of 0.6 um
+* nbleed quarter units of 62.5 nA in each branch, and npair fingers of wpair
 * on each side of the pair. The bleeder units follow the
 * replica tail, so they carry 3/4 of the real branch current.
 
-.subckt preamp_stage inp inn outp outn tail vbn vbp vdd vss ntail=8 nbleed=12 npair=4 wload=0.7u lload=14u
+.subckt preamp_stage inp inn outp outn tail vbn vbp vdd vss ntail=8 nbleed=12 npair=4 wpair=0.6u wload=0.7u lload=14u
 
 * input pair
-Xinp   outn inp  tail vss sg13_lv_nmos w={npair*0.6u} l=0.8u ng={npair}
-+      as={0.6u*(0.34u+(npair-1)/2*0.38u)} ad={0.6u*(0.34u+(npair-1)/2*0.38u)}
-+      ps={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ fingers of 0.6 um like the replica in garpix_bias, 4 fingers give 1.92 um2 and about 4 mV
-Xinn   outp inn  tail vss sg13_lv_nmos w={npair*0.6u} l=0.8u ng={npair}
-+      as={0.6u*(0.34u+(npair-1)/2*0.38u)} ad={0.6u*(0.34u+(npair-1)/2*0.38u)}
-+      ps={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(0.6u*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ matches Xinp
+Xinp   outn inp  tail vss sg13_lv_nmos w={npair*wpair} l=0.8u ng={npair}
++      as={wpair*(0.34u+(npair-1)/2*0.38u)} ad={wpair*(0.34u+(npair-1)/2*0.38u)}
++      ps={2*(wpair*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(wpair*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ stage 1 has 4 fingers of 0.6 um like the replica in garpix_bias, 1.92 um2 and about 4 mV
+Xinn   outp inn  tail vss sg13_lv_nmos w={npair*wpair} l=0.8u ng={npair}
++      as={wpair*(0.34u+(npair-1)/2*0.38u)} ad={wpair*(0.34u+(npair-1)/2*0.38u)}
++      ps={2*(wpair*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)} pd={2*(wpair*((npair-1)/2+1)+0.34u+(npair-1)/2*0.38u)}  $ matches Xinp
 
 * diode loads
 Xloadn outn outn vdd  vdd sg13_lv_pmos w={wload} l={lload} ng=1 as={wload*0.34u} ad={wload*0.34u} ps={2*wload+0.68u} pd={2*wload+0.68u}  $ gm/Id near 6 at a quarter of the branch current, 0.7 um wide to stay clear of the narrow-width rise of VSG, 14 um long so its gate adds only about 50 fF
