@@ -78,11 +78,11 @@ def read_sizes(folder):
 # ------------------------------------------------------------------------------
 
 LAYERS = {
-    "activ": (1, 0),   "poly": (5, 0),    "cont": (6, 0),    "nwell": (31, 0),
+    "activ": (1, 0),   "poly": (5, 0),    "cont": (6, 0),    "nwell": (31, 0),  "psd": (14, 0),
     "m1":    (8, 0),   "v1":   (19, 0),   "m2":   (10, 0),   "v2":    (29, 0),
     "m3":    (30, 0),  "v3":   (49, 0),   "m4":   (50, 0),   "v4":    (66, 0),
     "m5":    (67, 0),  "tv1":  (125, 0),  "tm1":  (126, 0),
-    "m1pin": (8, 2),   "m2pin": (10, 2),  "m3pin": (30, 2),  "m4pin": (50, 2),
+    "m1pin": (8, 2),   "m2pin": (10, 2),  "m3pin": (30, 2),  "m4pin": (50, 2),  "m5pin": (67, 2),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 CUT    = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
@@ -92,6 +92,7 @@ PAD       = 0.40    # metal round a via, above the 0.144 um2 minimum area
 WIRE      = 0.30
 CONT      = 0.16
 GATE_GAP  = 0.30    # active edge to poly bar
+HEAD      = 0.08    # active edge to the head of a pair gate, for Cnt.e
 BAR_S     = 0.60    # active edge to source bar
 BAR_D     = 1.20    # active edge to drain bar
 TAP_H     = 1.00    # ntap1 needs 1 um for its buried layer (NBL.a)
@@ -131,9 +132,10 @@ class Canvas:
 # ------------------------------------------------------------------------------
 # Each device is drawn in its own frame, with the lower left corner of its
 # active area (or of the MIM for a capacitor) at the origin, and then placed
-# with one of four orientations. Its terminals are kept as named boxes.
+# with one of six orientations. Its terminals are kept as named boxes.
 
-ORIENT = {"R0": pya.DTrans.R0, "MX": pya.DTrans.M0, "MY": pya.DTrans.M90, "R180": pya.DTrans.R180}
+ORIENT = {"R0": pya.DTrans.R0, "R90": pya.DTrans.R90, "R180": pya.DTrans.R180, "R270": pya.DTrans.R270,
+          "MX": pya.DTrans.M0, "MY": pya.DTrans.M90}
 
 
 def um(x):
@@ -173,16 +175,14 @@ class Kit:
         region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
         return sorted((p.bbox().to_dtype(self.layout.dbu) for p in region.each()), key=lambda b: (b.left, b.bottom))
 
-
-class Placed:
-    def __init__(self, name, anchors):
-        self.name, self.anchors = name, anchors
+    def activ(self, kind, w, l, ng):
+        return self.boxes(self.cell(kind, w=um(w), l=um(l), ng=str(ng)), "activ")[0]
 
 
 def put(kit, target, pcell, frame, x, y, orient, align, draw):
-    """Place pcell so that its frame box lands at x (left or right edge) and y (bottom)."""
+    """Place pcell so that its frame box lands at x (left or right edge, or middle) and y (bottom)."""
     turned = ORIENT[orient] * frame
-    dx = x - (turned.right if align == "r" else turned.left)
+    dx = x - {"r": turned.right, "c": turned.center().x}.get(align, turned.left)
     trans = pya.DTrans(dx, y - turned.bottom) * ORIENT[orient]
     local = trans * pya.DTrans(-frame.left, -frame.bottom)
     target.cell.insert(pya.DCellInstArray(pcell.cell_index(), local))
@@ -190,44 +190,43 @@ def put(kit, target, pcell, frame, x, y, orient, align, draw):
     return {name: (layer, trans * box) for name, (layer, box) in anchors.items()}
 
 
-def mos(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", dummy=False, swap=False, axis=False, drain=BAR_D):
+def gate_head(canvas, polys, h, gap):
+    """Poly bar beyond the active with its contacts and a Metal1 pad over them."""
+    left, right = min(p.left for p in polys), max(p.right for p in polys)
+    if len(polys) == 1 and right - left > 1.0:
+        # A long single gate is contacted at its drain end only, to keep the poly short.
+        left = right - 0.5
+    if len(polys) == 1 and right - left < 0.5:
+        middle = (left + right) / 2
+        left, right = middle - 0.25, middle + 0.25
+    bar = h + gap
+    for p in polys:
+        canvas.box("poly", max(p.left, left), p.top - 0.01, min(p.right, right), bar + 0.05)
+    canvas.box("poly", left, bar, right, bar + CONT + 0.14)
+    count = int((right - left - 0.14 + 0.18) / (CONT + 0.18) + 1e-9)
+    start = (left + right) / 2 - (count * CONT + (count - 1) * 0.18) / 2
+    for k in range(count):
+        canvas.box("cont", start + k * 0.34, bar + 0.07, start + k * 0.34 + CONT, bar + 0.07 + CONT)
+    return pya.DBox(left, bar + 0.02, right, bar + 0.28)
+
+
+def mos(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", swap=False, axis=0.0, drain=BAR_D):
     """One MOS with a poly gate bar beyond its drain and source bars on Metal2 on the other side."""
     pcell = kit.cell(kind, w=um(w), l=um(l), ng=str(ng))
     activ = kit.boxes(pcell, "activ")[0]
     polys = [b.moved(-activ.left, -activ.bottom) for b in kit.boxes(pcell, "poly")]
     strips = [b.moved(-activ.left, -activ.bottom) for b in kit.boxes(pcell, "m1")]
-    frame = activ
     h = activ.height()
 
     def draw(canvas):
-        anchors = {}
-        bar = h + GATE_GAP
-        left, right = min(p.left for p in polys), max(p.right for p in polys)
-        if len(polys) == 1 and right - left > 1.0:
-            # A long single gate is contacted at its drain end only, to keep the poly short.
-            left = right - 0.5
-        if right - left < 0.5:
-            middle = (left + right) / 2
-            left, right = middle - 0.25, middle + 0.25
-        for p in polys:
-            canvas.box("poly", max(p.left, left), p.top - 0.01, min(p.right, right), bar + 0.05)
-        canvas.box("poly", left, bar, right, bar + CONT + 0.14)
-        count = int((right - left - 0.14 + 0.18) / (CONT + 0.18) + 1e-9)
-        start = (left + right) / 2 - (count * CONT + (count - 1) * 0.18) / 2
-        for k in range(count):
-            canvas.box("cont", start + k * 0.34, bar + 0.07, start + k * 0.34 + CONT, bar + 0.07 + CONT)
-        strap = pya.DBox(left, bar + 0.02, right, bar + 0.28)
-        if dummy:
-            strap = pya.DBox(min(left, strips[0].left), 0.0, max(right, strips[-1].right), bar + 0.28)
-            canvas.box("m1", strap.left, strap.bottom, strap.right, strap.top)
-            return {"g": ("m1", strap)}
+        strap = gate_head(canvas, polys, h, GATE_GAP)
         canvas.box("m1", strap.left, strap.bottom, strap.right, strap.top)
-        anchors["g"] = ("m1", strap)
+        anchors = {"g": ("m1", strap)}
         if axis:
             # A single finger on the mirror axis takes its two sides out at
             # one height, outwards, so that it is its own mirror image.
             for role, s, out in (("s", strips[0], -1.0), ("d", strips[-1], 1.0)):
-                xc, end = s.center().x, s.center().x + out * 0.75
+                xc, end = s.center().x, s.center().x + out * axis
                 canvas.box("m1", s.left, -0.53, s.right, s.bottom + 0.01)
                 canvas.box("m1", min(xc, end) - 0.08, -0.53, max(xc, end) + 0.08, -0.27)
                 canvas.square("m1", end, -0.4, 0.36)
@@ -248,12 +247,124 @@ def mos(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", dummy=False, 
             anchors[role] = ("m2", bar_box)
         return anchors
 
-    return put(kit, target, pcell, frame, x, y, orient, align, draw)
+    return put(kit, target, pcell, activ, x, y, orient, align, draw)
 
 
-def cap(kit, target, w, l, x, y, orient="R0", align="l", exit_x=0.82):
-    """MIM capacitor, top plate taken out on its upper edge at exit_x and bottom plate at its lower left."""
+def fet(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", taps=None, swap=False, dummy=0.0):
+    """One MOS with a single-contact head just beyond its active and Metal1 taps of its strips on the other side.
+
+    taps maps "s" or "d" to the depth of that role's Via1 pads below the
+    active. A dummy has gate and strips tied under one Metal1 plate, tapped at
+    the given depth.
+    """
+    pcell = kit.cell(kind, w=um(w), l=um(l), ng=str(ng))
+    activ = kit.boxes(pcell, "activ")[0]
+    polys = [b.moved(-activ.left, -activ.bottom) for b in kit.boxes(pcell, "poly")]
+    strips = [b.moved(-activ.left, -activ.bottom) for b in kit.boxes(pcell, "m1")]
+    h = activ.height()
+
+    def draw(canvas):
+        # The head pad must clear the strip ends, so a short gate keeps the usual gap.
+        gap = HEAD if l >= 0.5 else 0.2
+        middle = polys[0].center().x
+        bar = h + gap
+        for p in polys:
+            canvas.box("poly", p.left, p.top - 0.01, p.right, bar + 0.01)
+        if len(polys) > 1:
+            canvas.box("poly", polys[0].left, bar, polys[-1].right, bar + 0.30)
+        else:
+            canvas.box("poly", middle - 0.15, bar, middle + 0.15, bar + 0.30)
+        canvas.box("cont", middle - 0.08, bar + 0.07, middle + 0.08, bar + 0.23)
+        head = pya.DBox(middle - 0.155, bar, middle + 0.155, bar + 0.30)
+        canvas.box("m1", head.left, head.bottom, head.right, head.top)
+        anchors = {"g": ("m1", head)}
+        if dummy:
+            plate = pya.DBox(min(strips[0].left, polys[0].left), 0.0, max(strips[-1].right, head.right), head.top)
+            canvas.box("m1", plate.left, plate.bottom, plate.right, plate.top)
+            xc = strips[0].center().x
+            canvas.box("m1", xc - 0.145, -dummy - 0.145, xc + 0.145, 0.01)
+            anchors["b"] = ("m1", pya.DBox(xc - 0.145, -dummy - 0.145, xc + 0.145, -dummy + 0.145))
+            return anchors
+        count = {"s": 0, "d": 0}
+        for k, s in enumerate(strips):
+            role = "s" if (k % 2 == 0) != swap else "d"
+            name = f"{role}{count[role]}"
+            count[role] += 1
+            xc = s.center().x
+            if taps and role in taps:
+                depth = taps[role]
+                canvas.box("m1", s.left, -depth - 0.145, s.right, s.bottom + 0.01)
+                pad = pya.DBox(xc - 0.145, -depth - 0.145, xc + 0.145, -depth + 0.145)
+                canvas.box("m1", pad.left, pad.bottom, pad.right, pad.top)
+                anchors[name] = ("m1", pad)
+            else:
+                anchors[name] = ("m1", s)
+        return anchors
+
+    return put(kit, target, pcell, activ, x, y, orient, align, draw)
+
+
+def stack(kit, target, kind, finger, l, ng, per_row, x, y, pitch, head="top"):
+    """A many-fingered device as rows of per_row fingers, left-aligned at x.
+
+    The gates of a finger column are joined row to row in poly and contacted
+    beyond the end row, and each strip column is one Metal1 line, so the rows
+    need no other wiring.
+    """
+    counts = [per_row] * (ng // per_row)
+    if ng % per_row:
+        counts = [ng % per_row] + counts if head == "top" else counts + [ng % per_row]
+    rows = []
+    for k, n in enumerate(counts):
+        pcell = kit.cell(kind, w=um(finger * n), l=um(l), ng=str(n))
+        activ = kit.boxes(pcell, "activ")[0]
+        shift = pya.DVector(x - activ.left, y + k * pitch - activ.bottom)
+        target.cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(shift)))
+        rows.append({"polys": [b.moved(shift) for b in kit.boxes(pcell, "poly")],
+                     "strips": [b.moved(shift) for b in kit.boxes(pcell, "m1")],
+                     "activ": activ.moved(shift), "cell": pcell, "shift": shift})
+    for low, high in zip(rows, rows[1:]):
+        for a, b in zip(low["polys"], high["polys"]):
+            target.box("poly", a.left, a.top - 0.01, a.right, b.bottom + 0.01)
+    end = rows[-1] if head == "top" else rows[0]
+    polys = max(rows, key=lambda r: len(r["polys"]))["polys"]
+    if head == "top":
+        bar = end["activ"].top + GATE_GAP
+        for p in end["polys"]:
+            target.box("poly", p.left, p.top - 0.01, p.right, bar + 0.01)
+    else:
+        bar = end["activ"].bottom - GATE_GAP - 0.30
+        for p in end["polys"]:
+            target.box("poly", p.left, bar + 0.29, p.right, p.bottom + 0.01)
+    target.box("poly", polys[0].left, bar, polys[-1].right, bar + 0.30)
+    centers = [p.center().x for p in polys]
+    for xc in centers:
+        target.box("cont", xc - 0.08, bar + 0.07, xc + 0.08, bar + 0.23)
+    pad = pya.DBox(centers[0] - 0.25, bar + 0.02, centers[-1] + 0.25, bar + 0.28)
+    target.box("m1", pad.left, pad.bottom, pad.right, pad.top)
+    anchors = {"g": ("m1", pad)}
+    widest = max(rows, key=lambda r: len(r["strips"]))["strips"]
+    for k, s in enumerate(widest):
+        having = [r["strips"][k] for r in rows if len(r["strips"]) > k]
+        column = pya.DBox(s.left, min(b.bottom for b in having), s.right, max(b.top for b in having))
+        target.box("m1", column.left, column.bottom, column.right, column.top)
+        anchors[("s" if k % 2 == 0 else "d") + str(k // 2)] = ("m1", column)
+    # The implant and the well of the rows are merged, as the rows are closer than their spacing.
+    for layer in ("nwell", "psd"):
+        shapes = [s.moved(r["shift"]) for r in rows for s in kit.boxes(r["cell"], layer)]
+        if shapes:
+            target.box(layer, min(b.left for b in shapes), min(b.bottom for b in shapes),
+                       max(b.right for b in shapes), max(b.top for b in shapes))
+    return anchors
+
+
+def cap(kit, target, w, l, x, y, orient="R0", align="l", side=None):
+    """MIM capacitor, top plate taken out on its upper edge next to its left corner, bottom plate at its lower left.
+
+    A bottom plate tab on the far side at height side is added if given.
+    """
     pcell = kit.cell("cmim", w=um(w), l=um(l))
+    exit_x = kit.boxes(pcell, "tm1")[0].left - kit.boxes(pcell, "m5")[0].left - 0.6 + 0.82
 
     def draw(canvas):
         # top plate: TopMetal1 strap, TopVia1 on a Metal5 island, down to Metal4
@@ -265,38 +376,27 @@ def cap(kit, target, w, l, x, y, orient="R0", align="l", exit_x=0.82):
             canvas.square("v4", exit_x + dx, top, VIA)
         plus = pya.DBox(exit_x - 0.4, top - 0.3, exit_x + 0.4, top + 0.3)
         canvas.box("m4", plus.left, plus.bottom, plus.right, plus.top)
+        anchors = {"plus": ("m4", plus)}
 
-        # bottom plate: Metal5 tab below the plate, down to Metal4
+        # bottom plate: Metal5 tabs out of the plate, down to Metal4
         canvas.box("m5", 0.0, -2.2, 1.0, -0.3)
         for dx in (0.27, 0.73):
             for dy in (-1.37, -1.83):
                 canvas.square("v4", dx, dy, VIA)
         minus = pya.DBox(0.1, -2.0, 0.9, -1.2)
         canvas.box("m4", minus.left, minus.bottom, minus.right, minus.top)
-        return {"plus": ("m4", plus), "minus": ("m4", minus)}
+        anchors["minus"] = ("m4", minus)
+        if side is not None:
+            canvas.box("m5", w + 0.3, side - 0.5, w + 2.2, side + 0.5)
+            for dx in (1.37, 1.83):
+                for dy in (-0.23, 0.23):
+                    canvas.square("v4", w + dx, side + dy, VIA)
+            outer = pya.DBox(w + 1.2, side - 0.4, w + 2.0, side + 0.4)
+            canvas.box("m4", outer.left, outer.bottom, outer.right, outer.top)
+            anchors["side"] = ("m4", outer)
+        return anchors
 
     return put(kit, target, pcell, pya.DBox(0, 0, w, l), x, y, orient, align, draw)
-
-
-def rows(kit, target, kind, w, l, ng, count, x, y, pitch, drain=BAR_D):
-    """A many-fingered device as count rows stacked at pitch, right-aligned at x and joined at that end on Metal3."""
-    share = [ng // count + (k < ng % count) for k in range(count)]
-    parts = [mos(kit, target, kind, w * n / ng, l, n, x, y + k * pitch, "R0", "r", drain=drain)
-             for k, n in enumerate(share)]
-    joins = {}
-    last = max(parts[0][role][1].right for role in "sd") - 0.25
-    for role in "sdg":
-        layer, first = parts[0][role]
-        # The gate join stands clear of the last strip, so a shorter row still misses it.
-        xj = last + 0.6 if role == "g" else first.right - 0.25
-        ys = [p[role][1].center().y for p in parts]
-        for p, yj in zip(parts, ys):
-            if role == "g":
-                target.box("m1", p[role][1].right - 0.1, yj - 0.13, xj, yj + 0.13)
-            target.stack(p[role][0], "m3", xj, yj)
-        target.box("m3", xj - WIRE / 2, ys[0] - WIRE / 2, xj + WIRE / 2, ys[-1] + WIRE / 2)
-        joins[role] = ("m3", pya.DBox(xj - WIRE / 2, ys[0], xj + WIRE / 2, ys[-1]))
-    return joins
 
 
 def tap(kit, target, kind, length, x, y):
@@ -310,8 +410,8 @@ def tap(kit, target, kind, length, x, y):
 # ------------------------------------------------------------------------------
 # Wires
 # ------------------------------------------------------------------------------
-# A point is (x, y), or "name/terminal" with an optional ":l", ":r" or ":c" for
-# the end or middle of a bar, and each coordinate of (x, y) may itself be such
+# A point is (x, y), or "name/terminal" with an optional ":l", ":r", ":b" or
+# ":t" for the end of a bar, and each coordinate of (x, y) may itself be such
 # a reference. A path that starts or ends on a bare reference gets the vias
 # down to that terminal's metal.
 
@@ -355,8 +455,28 @@ class Board:
                 canvas.stack(self.ref(p)[0], layer, *at)
 
 
+def swap(canvas, axis, y_near, y_far, d_near, d_far):
+    """Exchange two Metal2 tracks at the axis.
+
+    The half's track at y_near ends at axis - d_near, climbs to y_far on
+    Metal3 and crosses there on Metal2. The half's track at y_far ends at
+    axis - d_far and steps down to y_near through the middle height, all on
+    Metal2, passing under the Metal3 climb once. The right half meets both at
+    the mirrored ends.
+    """
+    a, middle = axis, (y_near + y_far) / 2
+    canvas.stack("m2", "m3", a - d_near, y_near)
+    canvas.box("m3", a - d_near - WIRE / 2, min(y_near, y_far) - WIRE / 2, a - d_near + WIRE / 2, max(y_near, y_far) + WIRE / 2)
+    canvas.stack("m2", "m3", a - d_near, y_far)
+    canvas.box("m2", a - d_near - WIRE / 2, y_far - WIRE / 2, a + d_far + WIRE / 2, y_far + WIRE / 2)
+
+    canvas.box("m2", a - d_far - WIRE / 2, min(y_far, middle) - WIRE / 2, a - d_far + WIRE / 2, max(y_far, middle) + WIRE / 2)
+    canvas.box("m2", a - d_far - WIRE / 2, middle - WIRE / 2, a + d_near + WIRE / 2, middle + WIRE / 2)
+    canvas.box("m2", a + d_near - WIRE / 2, min(y_near, middle) - WIRE / 2, a + d_near + WIRE / 2, max(y_near, middle) + WIRE / 2)
+
+
 def crossing(canvas, axis, y_near, y_far, d_near, d_far):
-    """Swap two nets at the axis.
+    """Swap two close lanes at the axis.
 
     The half's net at y_near ends at axis - d_near and jogs on Metal3 to y_far,
     where Metal2 takes it across. The half's net at y_far ends at axis - d_far
@@ -378,506 +498,445 @@ def crossing(canvas, axis, y_near, y_far, d_near, d_far):
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# Left half, mirrored about x = AXIS. Each row places one drawn device, by its
-# part: "all" of it, "swap" with source and drain exchanged, "half" of one that
-# is split over the two halves (tails, and the quadrants of the cross-quads),
-# a "dummy" with the finger of the named device, a bleeder as "rows", a "cap",
-# or an "axis" device drawn once on the axis ("axis2" in two fingers).
-# Positions are the lower left corner of the active area or of the MIM, or its
-# lower right with align "r", or its middle with "c".
+# The left half is drawn and mirrored about the axis at x = A. Positions are
+# mostly a distance u from the axis, x = A - u, and every height follows from
+# the devices below it, so that other sizes in the netlist move rows along.
 
-AXIS       = 36.0
-A          = AXIS
-CAP_EXIT   = 2.64    # top plate exit from the inner edge, under the gate of the next pair
-BLEED_ROWS = 3
-ROW_PITCH  = 2.6
-ROW_WIDE   = (2.8, BAR_D + 0.3)    # stage-1 rows, drain bar moved off the source bar
+PAIR_GAP    = 1.7     # axis to the inner edge of a pair column
+PAIR_SPACE  = 0.4     # between the devices of a column
+CAP_GAP     = 4.2     # axis to the inner edge of a capacitor
+NEAR, FAR   = 0.45, 1.1
+DEPTH       = {"tail": 0.45, "upper": 1.05, "lower": 1.7, "dummy": 2.35}
+EDGE        = 5.1     # left edge to the nearest device
 
-PLACE = [
-    # name    device              x          y       orient  align  part
-    # stage 1
-    ("tail1", "xstage1.xtail",    0.6,       2.2,    "R0",   "l",   "half"),
-    ("vt1",   "xstage1.xinn",     A - 2.8,   3.0,    "R0",   "r",   "half"),
-    ("in1",   "xstage1.xinp",     A - 2.8,   5.15,   "MX",   "r",   "half"),
-    ("dum1b", "xstage1.xinp",     A - 5.96,  3.0,    "R0",   "r",   "dummy"),
-    ("dum1t", "xstage1.xinp",     A - 5.96,  5.15,   "MX",   "r",   "dummy"),
-    ("cln1",  "xcln1",            A - 9.6,   4.2,    "R0",   "r",   "all"),
-    ("eq1",   "xeq1",             A,         7.7,    "R0",   "c",   "axis"),
-    ("bld1",  "xstage1.xbldn",    20.0,      10.5,   "R0",   "r",   "rows"),
-    ("ld1",   "xstage1.xloadn",   20.0,      18.8,   "R0",   "r",   "all"),
-    ("cc1",   "xcc1n",            A - 1.35,  9.6,    "MY",   "r",   "cap"),
+# Lines along the outer edge, by their distance from it, and the bus under or
+# over the core on which each crosses to the other half
+TRUNKS = {
+    # net      x      side      bus  layer
+    "vss":   (0.6,   None,     0,   None),
+    "vdd":   (1.15,  None,     0,   None),
+    "vbn":   (1.7,   "bottom", 0,   "m2"),
+    "vbp":   (2.25,  "bottom", 0,   "m4"),
+    "eqa":   (2.8,   None,     0,   None),
+    "vcm":   (3.35,  "bottom", 1,   "m2"),
+    "vcml":  (3.35,  "top",    0,   "m2"),
+    "oos1a": (3.9,   "bottom", 1,   "m4"),
+    "oos2a": (3.9,   "top",    0,   "m4"),
+    "oos1b": (4.45,  "bottom", 2,   "m2"),
+    "oos2b": (4.45,  "top",    1,   "m2"),
+}
+TRUNK = {net: x for net, (x, side, bus, layer) in TRUNKS.items()}
+BLEED_PITCH = 0.8
+TAIL_U      = 5.3     # axis to the inner edge of a tail
+LANES       = ["clk", "dn", "dp", "qt", "qc", "xn", "xq", "dnb", "setb", "sn"]
+P_ROW       = 2.15 + 0.65 * len(LANES) + 1.2    # latch n row to p row
 
-    # stage 2
-    ("tail2", "xstage2.xtail",    0.6,       21.2,   "R0",   "l",   "half"),
-    ("ip2",   "xstage2.xinp",     A - 2.8,   20.0,   "R0",   "r",   "half"),
-    ("in2",   "xstage2.xinn",     A - 2.8,   21.85,  "MX",   "r",   "half"),
-    ("dum2b", "xstage2.xinp",     A - 7.14,  20.0,   "R0",   "r",   "dummy"),
-    ("dum2t", "xstage2.xinp",     A - 7.14,  21.85,  "MX",   "r",   "dummy"),
-    ("s1p",   "xs1np",            A - 10.7,  19.2,   "MX",   "r",   "all"),
-    ("s1n",   "xs1nn",            A - 9.1,   19.2,   "MX",   "r",   "all"),
-    ("cln2",  "xclp2",            A - 7.5,   24.2,   "MX",   "r",   "all"),
-    ("eq2",   "xeq2",             A,         24.1,   "R0",   "c",   "axis"),
-    ("bld2",  "xstage2.xbldp",    20.0,      30.2,   "R0",   "r",   "rows"),
-    ("ld2",   "xstage2.xloadp",   20.0,      38.0,   "R0",   "r",   "all"),
-    ("cc2",   "xcc2p",            A - 1.35,  26.0,   "MY",   "r",   "cap"),
-
-    # latch
-    ("lp1",   "xlatch.xinp",      A - 2.8,   35.4,   "R0",   "r",   "half"),
-    ("ln1",   "xlatch.xinn",      A - 2.8,   37.45,  "MX",   "r",   "half"),
-    ("dum3b", "xlatch.xinp",      A - 4.98,  35.4,   "R0",   "r",   "dummy"),
-    ("dum3t", "xlatch.xinp",      A - 4.98,  37.45,  "MX",   "r",   "dummy"),
-    ("s2n",   "xs2nn",            A - 7.16,  34.15,  "MX",   "r",   "all"),
-    ("s2p",   "xs2np",            A - 8.8,   34.15,  "MX",   "r",   "all"),
-    ("ltail", "xlatch.xtail",     A,         41.5,   "R0",   "c",   "axis2"),
-    ("xcn",   "xlatch.xcrossp",   32.6,      41.5,   "R0",   "r",   "all"),
-    ("isn",   "xlatch.xisopn",    30.5,      41.5,   "R0",   "r",   "all"),
-    ("sbn",   "xlatch.xrstbn",    28.6,      41.5,   "R0",   "r",   "all"),
-    ("stn",   "xlatch.xrstn",     26.7,      41.5,   "R0",   "r",   "all"),
-    ("sfn",   "xlatch.xrstnfb",   24.8,      41.5,   "R0",   "r",   "swap"),
-    ("lpn",   "xlatch.xloadp",    32.6,      50.7,   "R0",   "r",   "all"),
-    ("isp",   "xlatch.xisopp",    30.5,      50.7,   "R0",   "r",   "all"),
-    ("sbp",   "xlatch.xrstbp",    28.6,      50.7,   "R0",   "r",   "all"),
-    ("stp",   "xlatch.xrstp",     26.7,      50.7,   "R0",   "r",   "all"),
-    ("sfp",   "xlatch.xrstfb",    24.8,      50.7,   "R0",   "r",   "all"),
-    ("pdn",   "xlatch.xprep",     22.9,      50.7,   "R0",   "r",   "all"),
-    ("pxn",   "xlatch.xprexp",    21.0,      50.7,   "R0",   "r",   "all"),
+# The latch keeps its own rows: n devices, lanes, p devices.
+LATCH = [
+    # name    device              u       row   part
+    ("xcn",   "xlatch.xcrossp",   4.4,    "n",  "all"),
+    ("isn",   "xlatch.xisopn",    6.5,    "n",  "all"),
+    ("sbn",   "xlatch.xrstbn",    8.4,    "n",  "all"),
+    ("stn",   "xlatch.xrstn",     10.3,   "n",  "all"),
+    ("sfn",   "xlatch.xrstnfb",   12.2,   "n",  "swap"),
+    ("lpn",   "xlatch.xloadp",    4.4,    "p",  "all"),
+    ("isp",   "xlatch.xisopp",    6.5,    "p",  "all"),
+    ("sbp",   "xlatch.xrstbp",    8.4,    "p",  "all"),
+    ("stp",   "xlatch.xrstp",     10.3,   "p",  "all"),
+    ("sfp",   "xlatch.xrstfb",    12.2,   "p",  "all"),
+    ("pdn",   "xlatch.xprep",     14.1,   "p",  "all"),
+    ("pxn",   "xlatch.xprexp",    16.0,   "p",  "all"),
 ]
 
 # The output buffer hangs on qc alone, so it is drawn once, at the left end.
-SINGLE = [
-    ("bfn",   "xlatch.xbufn",     18.4,      41.5, "R0",   "l",   "all"),
-    ("bfp",   "xlatch.xbufp",     18.4,      50.7, "R0",   "l",   "all"),
-]
-
-TAPS = [
-    # name    kind     x      y      length
-    ("sub0",  "ptap1", 0.6,   0.1,   A - 1.8),
-    ("nt1",   "ntap1", 0.6,   7.6,   19.8),
-    ("sub2",  "ptap1", 0.6,   26.3,  17.8),
-    ("nt2",   "ntap1", 0.6,   27.6,  19.8),
-    ("sub4",  "ptap1", 20.9,  39.55, 1.0),
-    ("nt3",   "ntap1", 0.6,   52.9,  A - 1.8),
-]
-
-NWELLS = [
-    (0.0,   7.1,   20.4,  20.0),
-    (20.4,  18.3,  A - 10.3, 20.6),
-    (0.0,   27.2,  20.4,  39.05),
-    (20.4,  33.8,  A - 8.4, 35.5),
-    (0.0,   49.0,  A,     54.2),
-]
+BUFFER = [("bfn", "xlatch.xbufn", 18.6, "n"), ("bfp", "xlatch.xbufp", 18.6, "p")]
 
 
-# ------------------------------------------------------------------------------
-# Wiring of the half
-# ------------------------------------------------------------------------------
-
-# Columns of Metal3 on the left edge and the bus under the capacitors, in um
-VSS_X, VDD_X, VBN_X = 0.9, 1.5, 2.2
-BUS1 = {"vcm": 12.0, "oos1a": 12.6, "oos1b": 13.2}
-BUS2 = {"vcml": 30.8, "oos2a": 31.4, "oos2b": 32.0}
-LOW  = {"vbn": -0.6, "vbp": -1.2}
-LANE = dict(zip(["clk", "dn", "dp", "qt", "qc", "xn", "dnb", "setb", "sn"], [43.65 + 0.65 * k for k in range(9)]))
-RAIL = 39.75   # latch vss
+def half_size(sizes, device):
+    w, l, ng = sizes[device]
+    return (w / 2, l, ng // 2) if ng % 2 == 0 else (w / 2, l, ng)
 
 
-def column(board, name):
-    """x of a gate stub, left of the device's first strip."""
-    return min(board.ref(name + "/s:l")[1], board.ref(name + "/d:l")[1]) - 0.6
+class Core:
+    def __init__(self, sizes, kinds, layout, half, top):
+        self.sizes, self.kinds = sizes, kinds
+        self.kit, self.board = Kit(layout), Board()
+        self.left, self.middle = Drawing(layout, half), Drawing(layout, top)
+        for device in ("xstage1.xinp", "xstage2.xinn", "xlatch.xinp", "xcc1n", "xcc2p", "xstage1.xbldn",
+                       "xstage2.xbldp", "xstage1.xtail", "xstage2.xtail"):
+            if device not in sizes:
+                raise LayoutError(f"no device {device} in the netlist")
 
+        # widths
+        self.w1, self.l1 = sizes["xcc1n"][:2]
+        self.w2, self.l2 = sizes["xcc2p"][:2]
+        self.block = CAP_GAP + max(self.w1, self.w2) + 1.3
+        self.A = snap(EDGE + self.block + 7.44 + 0.6)
+        self.pairs = {"1": half_size(sizes, "xstage1.xinp"), "2": half_size(sizes, "xstage2.xinn"),
+                      "3": half_size(sizes, "xlatch.xinp")}
 
-def stub(term, lane):
-    """Metal3 from a source or drain bar to its lane."""
-    return [("m3", term, (term, LANE[lane])), ("via", "m2", "m3", (term, LANE[lane]))]
+        # heights
+        self.q1 = 1.4
+        self.c1 = self.q1 + self.column_height("1") + 0.6
+        self.e1 = self.c1 + 3.2
+        self.y1b = self.e1 + 3.6
+        self.y1 = self.y1b + self.l1
+        self.q2 = self.y1 + 2.3
+        self.c2 = self.q2 + self.column_height("2") + 1.2
+        self.e2 = self.c2 + 3.2
+        self.y2b = self.e2 + 3.6
+        self.y2 = self.y2b + self.l2
+        self.q3 = self.y2 + 2.3
+        self.t3 = self.q3 + self.column_height("3") + 0.5
+        self.yl = self.t3 + 2.4
+        self.yp = self.yl + P_ROW
+        self.lane = {name: self.yl + 2.15 + 0.65 * k for k, name in enumerate(LANES)}
+        self.rail = self.yl - 1.75
 
+    def X(self, u):
+        return self.A - u
 
-def gate(board, name, lane):
-    """Gate strap out to the left, then Metal3 to its lane."""
-    x = column(board, name)
-    return [("m1", name + "/g:l", (x, name + "/g")), ("m3", (x, name + "/g"), (x, LANE[lane])),
-            ("via", "m1", "m3", (x, name + "/g")), ("via", "m2", "m3", (x, LANE[lane]))]
+    def column_height(self, k):
+        w, l, ng = self.pairs[k]
+        return 2 * self.kit.activ("nmos", w, l, ng).width() + 2 * self.kit.activ("nmos", w / ng, l, 1).width() + 3 * PAIR_SPACE
 
+    def outer(self, k, depth):
+        """x of a tap line outside pair column k."""
+        w, l, ng = self.pairs[k]
+        return self.X(PAIR_GAP) - w / ng - DEPTH[depth]
 
-def lane(net, x0, x1):
-    return [("m2", (x0, LANE[net]), (x1, LANE[net]))]
+    # --------------------------------------------------------------------------
+    # Devices
+    # --------------------------------------------------------------------------
 
+    def column(self, k, y):
+        """A pair half at the axis: dummy, lower device, upper device and dummy, upwards, gates towards the axis.
 
-def half_nets(board):
-    return {
+        The lower device keeps its source strip on top and the upper one on
+        the bottom, so that the sources meet in the middle. Each drain is
+        tapped at a depth of its own, for one vertical line per net outside
+        the column.
+        """
+        w, l, ng = self.pairs[k]
+        finger = w / ng
+        parts = [("db", (finger, l, 1), None), ("lb", (w, l, ng), {"s": DEPTH["tail"], "d": DEPTH["lower"]}),
+                 ("lt", (w, l, ng), {"s": DEPTH["tail"], "d": DEPTH["upper"]}), ("dt", (finger, l, 1), None)]
+        for name, (dw, dl, dng), taps in parts:
+            self.board.anchors[f"q{k}{name}"] = fet(self.kit, self.left, "nmos", dw, dl, dng, self.X(PAIR_GAP), y,
+                                                    "R270", "r", taps=taps, swap=name == "lt" and dng % 2 == 1,
+                                                    dummy=0.0 if taps else DEPTH["dummy"])
+            y += self.kit.activ("nmos", dw, dl, dng).width() + PAIR_SPACE
+
+    def place(self):
+        kit, left, middle, anchors, sizes, X = self.kit, self.left, self.middle, self.board.anchors, self.sizes, self.X
+        self.column("1", self.q1)
+        self.column("2", self.q2)
+        self.column("3", self.q3)
+
         # stage 1
-        "tail1": [
-            ("m2", "vt1/s:r", (A, "vt1/s")),
-            ("m2", "vt1/s:l", ("tail1/d:r", "vt1/s")),
-            ("m3", "tail1/d:r", ("tail1/d:r", "vt1/s")),
-            ("via", "m2", "m3", ("tail1/d:r", "vt1/s")),
-            ("m2", "in1/s:l", (A - 9.0, "in1/s")),
-            ("m3", (A - 9.0, "vt1/s"), (A - 9.0, "in1/s")),
-            ("via", "m2", "m3", (A - 9.0, "vt1/s")),
-            ("via", "m2", "m3", (A - 9.0, "in1/s")),
-        ],
-        "in": [("m2", "in1/g:r", (A - 0.45, "in1/g"))],
-        "vthr": [("m2", "vt1/g:r", (A - 1.15, "vt1/g"))],
-        "o1n": [
-            ("m2", "in1/d:r", (A - 1.85, "in1/d")),
-            ("m2", "eq1/s", (A - 1.85, "eq1/s")),
-            ("m2", (A - 1.85, "cc1/minus"), (A - 1.85, "in1/d")),
-            ("m4", "cc1/minus", (A - 1.85, "cc1/minus")),
-            ("via", "m2", "m4", (A - 1.85, "cc1/minus")),
-            ("m2", "in1/d:l", ("cln1/d", "in1/d")),
-            ("m3", "cln1/d", ("cln1/d", "bld1/d:b")),
-            ("via", "m2", "m3", ("cln1/d", "in1/d")),
-            ("m1", "cln1/g:r", ("cln1/d", "cln1/g")),
-            ("via", "m1", "m3", ("cln1/d", "cln1/g")),
-            ("m2", ("bld1/d", "bld1/d:b"), ("cln1/d", "bld1/d:b")),
-            ("via", "m2", "m3", ("cln1/d", "bld1/d:b")),
-            ("m2", "ld1/d:r", ("bld1/d", "ld1/d")),
-            ("m3", "bld1/d:t", ("bld1/d", "ld1/d")),
-            ("via", "m2", "m3", ("bld1/d", "ld1/d")),
-            ("m1", "ld1/g:r", ("ld1/d", "ld1/g")),
-            ("m3", ("ld1/d", "ld1/g"), "ld1/d"),
-            ("via", "m1", "m3", ("ld1/d", "ld1/g")),
-        ],
-        "o1p": [
-            ("m2", "vt1/d:r", (A - 2.55, "vt1/d")),
-            ("m2", "vt1/d:l", ("cln1/s", "vt1/d")),
-            ("m3", ("cln1/s", "vt1/d"), "cln1/s"),
-            ("via", "m2", "m3", ("cln1/s", "vt1/d")),
-        ],
+        w, l, ng = half_size(sizes, "xstage1.xtail")
+        anchors["tail1"] = stack(kit, left, "nmos", w / ng, l, ng, 2, X(TAIL_U) - 9.06, self.q1, l + 0.6, head="top")
+        anchors["sub0"] = tap(kit, left, "ptap1", self.A - 1.3, 0.3, 0.1)
+        anchors["cln1"] = fet(kit, left, "nmos", *sizes["xcln1"], X(1.72), self.c1 + 0.45, "R0", "r", taps={"s": 0.45})
+        anchors["eq1"] = mos(kit, middle, "nmos", *sizes["xeq1"], self.A, self.e1, "R0", "c", axis=1.5)
+        anchors["cc1"] = cap(kit, left, self.w1, self.l1, X(CAP_GAP), self.y1b, "MY", "r", side=self.l1 / 2)
 
-        # storage of stage 1, and stage 2
-        "i2n": [
-            ("m3", "cc1/plus", ("cc1/plus", "in2/g")),
-            ("m3:0.4", ("cc1/plus", "in2/g"), ("cc1/plus", "in2/g")),
-            ("via", "m1", "m3", ("cc1/plus", "in2/g")),
-            ("m2", "in2/g:l", "s1p/d"),
-            ("m2", ("cc1/plus", "in2/g"), (A - 1.15, "in2/g")),
-        ],
-        "i2p": [("m2", "ip2/g:r", (A - 0.45, "ip2/g"))],
-        "vcm": [
-            ("m2", "s1p/s", "s1n/s"),
-            ("m3", (A - 10.3, "s1n/s"), (A - 10.3, BUS1["vcm"])),
-            ("via", "m2", "m3", (A - 10.3, "s1n/s")),
-            ("via", "m2", "m3", (A - 10.3, BUS1["vcm"])),
-            ("m2", (A - 10.3, BUS1["vcm"]), (A, BUS1["vcm"])),
-        ],
-        "oos1a": [
-            ("m3", "s1n/g", ("s1n/g", BUS1["oos1a"])),
-            ("via", "m2", "m3", ("s1n/g", BUS1["oos1a"])),
-            ("m2", ("s1n/g", BUS1["oos1a"]), (A, BUS1["oos1a"])),
-        ],
-        "oos1b": [
-            ("m3", "s1p/g", ("s1p/g", BUS1["oos1b"])),
-            ("via", "m2", "m3", ("s1p/g", BUS1["oos1b"])),
-            ("m2", ("s1p/g", BUS1["oos1b"]), (A, BUS1["oos1b"])),
-        ],
-        "tail2": [
-            ("m2", "ip2/s:r", (A, "ip2/s")),
-            ("m2", "ip2/s:l", (A - 6.8, "ip2/s")),
-            ("m3", (A - 6.8, "ip2/s"), (A - 6.8, "in2/s")),
-            ("via", "m2", "m3", (A - 6.8, "ip2/s")),
-            ("via", "m2", "m3", (A - 6.8, "in2/s")),
-            ("m2", "in2/s:l", ("tail2/d:r", "in2/s")),
-            ("m3", "tail2/d:r", ("tail2/d:r", "in2/s")),
-            ("via", "m2", "m3", ("tail2/d:r", "in2/s")),
-        ],
-        "o2p": [
-            ("m2", "in2/d:r", (A - 1.85, "in2/d")),
-            ("m2", "eq2/s", (A - 1.85, "eq2/s")),
-            ("m2", (A - 1.85, "cc2/minus"), (A - 1.85, "in2/d")),
-            ("m4", "cc2/minus", (A - 1.85, "cc2/minus")),
-            ("via", "m2", "m4", (A - 1.85, "cc2/minus")),
-            ("m2", "in2/d:l", ("cln2/d", "in2/d")),
-            ("m2:0.4", ("cln2/d", "in2/d"), ("cln2/d", "cln2/g")),
-            ("m3", ("cln2/d", "cln2/g"), ("cln2/d", "bld2/d:b")),
-            ("m1", "cln2/g:r", ("cln2/d", "cln2/g")),
-            ("via", "m1", "m3", ("cln2/d", "cln2/g")),
-            ("via", "m2", "m3", ("cln2/d", "cln2/d")),
-            ("m2", ("bld2/d", "bld2/d:b"), ("cln2/d", "bld2/d:b")),
-            ("via", "m2", "m3", ("cln2/d", "bld2/d:b")),
-            ("m2", "ld2/d:r", ("bld2/d", "ld2/d")),
-            ("m3", "bld2/d:t", ("bld2/d", "ld2/d")),
-            ("via", "m2", "m3", ("bld2/d", "ld2/d")),
-            ("m1", "ld2/g:r", ("ld2/d", "ld2/g")),
-            ("m3", ("ld2/d", "ld2/g"), "ld2/d"),
-            ("via", "m1", "m3", ("ld2/d", "ld2/g")),
-        ],
-        "o2n": [
-            ("m2", "ip2/d:r", (A - 2.55, "ip2/d")),
-            ("m2", "ip2/d:l", ("cln2/s", "ip2/d")),
-            ("m3", ("cln2/s", "ip2/d"), "cln2/s"),
-            ("via", "m2", "m3", ("cln2/s", "ip2/d")),
-        ],
+        # stage 2
+        w, l, ng = half_size(sizes, "xstage2.xtail")
+        anchors["tail2"] = stack(kit, left, "nmos", w / ng, l, ng, 2, X(TAIL_U) - 9.06, self.q2 + 3.3, l + 0.6,
+                                 head="bottom")
+        anchors["sub2"] = tap(kit, left, "ptap1", 9.06, X(TAIL_U) - 9.06, self.q2 + 3.3 + 2 * l + 0.6 + 0.5)
+        anchors["cln2"] = fet(kit, left, "nmos", *sizes["xclp2"], X(1.72), self.c2 + 0.45, "R0", "r", taps={"s": 0.45})
+        anchors["eq2"] = mos(kit, middle, "nmos", *sizes["xeq2"], self.A, self.e2, "R0", "c", axis=1.5)
+        anchors["cc2"] = cap(kit, left, self.w2, self.l2, X(CAP_GAP), self.y2b, "MY", "r", side=self.l2 / 2)
 
-        # storage of stage 2, and latch input pair
-        "lp": [
-            ("m3", "cc2/plus", ("cc2/plus", "lp1/g")),
-            ("m3:0.4", ("cc2/plus", "lp1/g"), ("cc2/plus", "lp1/g")),
-            ("via", "m1", "m3", ("cc2/plus", "lp1/g")),
-            ("m2", ("cc2/plus", "lp1/g"), "s2p/d"),
-            ("m2", ("cc2/plus", "lp1/g"), (A - 0.45, "lp1/g")),
-        ],
-        "ln": [("m2", "ln1/g:r", (A - 1.15, "ln1/g"))],
-        "vcml": [
-            ("m2", "s2p/s", "s2n/s"),
-            ("m3", (A - 8.4, "s2n/s"), (A - 8.4, BUS2["vcml"])),
-            ("via", "m2", "m3", (A - 8.4, "s2n/s")),
-            ("via", "m2", "m3", (A - 8.4, BUS2["vcml"])),
-            ("m2", (A - 8.4, BUS2["vcml"]), (A, BUS2["vcml"])),
-        ],
-        "oos2a": [
-            ("m3", "s2n/g", ("s2n/g", BUS2["oos2a"])),
-            ("via", "m2", "m3", ("s2n/g", BUS2["oos2a"])),
-            ("m2", ("s2n/g", BUS2["oos2a"]), (A, BUS2["oos2a"])),
-        ],
-        "oos2b": [
-            ("m3", "s2p/g", ("s2p/g", BUS2["oos2b"])),
-            ("via", "m2", "m3", ("s2p/g", BUS2["oos2b"])),
-            ("m2", ("s2p/g", BUS2["oos2b"]), (A, BUS2["oos2b"])),
-        ],
-        "xlatch.tail": [
-            ("m2", "lp1/s:r", (A, "lp1/s")),
-            ("m2", "ln1/s:r", (A, "ln1/s")),
-        ],
+        # offset storage switches, beside the top plate exits
+        for k, (n, p), y in (("1", ("xs1nn", "xs1np"), self.y1), ("2", ("xs2pn", "xs2pp"), self.y2)):
+            anchors["sn" + k] = fet(kit, left, "nmos", *sizes[n], X(6.3), y + 1.7, "R0", "r", taps={"d": 0.35, "s": 0.9})
+            anchors["sp" + k] = fet(kit, left, "pmos", *sizes[p], X(7.95), y + 1.7, "R0", "r", taps={"d": 0.35, "s": 0.9})
+            anchors["nw" + k] = tap(kit, left, "ntap1", 1.0, X(10.4), y + 1.7)
+            left.box("nwell", X(10.7), y + 1.39, X(7.64), y + 3.01)
+
+        # bleeders and loads beside the capacitors, their drains level with the top of the plate
+        for k, bleeder, load, yt in (("1", "xstage1.xbldn", "xstage1.xloadn", self.y1),
+                                      ("2", "xstage2.xbldp", "xstage2.xloadp", self.y2)):
+            w, l, ng = sizes[bleeder]
+            roof = yt - 0.9
+            y0 = roof - 0.3 - (ng - 1) * BLEED_PITCH
+            anchors["bld" + k] = stack(kit, left, "pmos", w / ng, l, ng, 1, X(self.block + 4.74), y0, BLEED_PITCH,
+                                       head="bottom")
+            lw, ll, lng = sizes[load]
+            bottom = roof + 0.6 - ll - 0.53
+            anchors["ld" + k] = mos(kit, left, "pmos", lw, ll, lng, X(self.block + 6.74), bottom, "R90", "r")
+            anchors["nt" + k] = tap(kit, left, "ntap1", 6.0, X(self.block + 6.3), y0 - 1.9)
+            left.box("nwell", X(self.block + 6.74) - 0.31, y0 - 2.21, X(self.block) + 0.31, y0 - 0.59)
+            left.box("nwell", X(self.block + 4.74) - 0.31, y0 - 2.21, X(self.block) + 0.31, roof + 0.31)
+            left.box("nwell", X(self.block + 6.74) - 1.01, bottom - 0.31, X(self.block + 6.74) + 0.31, roof + 0.31)
 
         # latch
-        "xn": [
-            ("m2", "lp1/d:r", (A - 2.55, "lp1/d")),
-            *lane("xn", board.ref("pxn/d")[1], A - 1.85),
-            ("m3", (A - 1.85, "ln1/d"), (A - 1.85, LANE["xn"])),
-            ("via", "m2", "m3", (A - 1.85, LANE["xn"])),
-            *stub("xcn/s", "xn"), *stub("pxn/d", "xn"),
-        ],
-        "xp": [("m2", "ln1/d:r", (A - 1.85, "ln1/d"))],
-        "dn": [
-            *lane("dn", board.ref("pdn/d")[1], A - 0.45),
-            *stub("xcn/d", "dn"), *stub("lpn/d", "dn"), *stub("pdn/d", "dn"),
-            *gate(board, "isn", "dn"), *gate(board, "isp", "dn"),
-        ],
-        "dp": [*lane("dp", column(board, "xcn"), A - 1.15), *gate(board, "xcn", "dp"), *gate(board, "lpn", "dp")],
-        "dnb": [
-            *lane("dnb", column(board, "sbn"), board.ref("isn/d")[1]),
-            *stub("isn/d", "dnb"), *stub("isp/d", "dnb"), *gate(board, "sbn", "dnb"), *gate(board, "sbp", "dnb"),
-        ],
-        "setb": [
-            *lane("setb", column(board, "stn"), board.ref("sbn/d")[1]),
-            *stub("sbn/d", "setb"), *stub("sbp/d", "setb"), *gate(board, "stn", "setb"), *gate(board, "stp", "setb"),
-        ],
+        for name, device, u, row, part in LATCH:
+            anchors[name] = mos(kit, left, self.kinds[device], *sizes[device], X(u), self.yl if row == "n" else self.yp,
+                                "R0", "r", swap=part == "swap")
+        for name, device, u, row in BUFFER:
+            anchors[name] = mos(kit, middle, self.kinds[device], *sizes[device], X(u), self.yl if row == "n" else self.yp,
+                                "R0", "l")
+        w, l, ng = sizes["xlatch.xtail"]
+        anchors["ltail"] = mos(kit, middle, "nmos", w, l, 2 * ng, self.A, self.yl, "R0", "c")
+        anchors["sub4"] = tap(kit, left, "ptap1", 1.0, X(16.1), self.yl - 1.95)
+        anchors["nt3"] = tap(kit, left, "ntap1", self.A - 1.8, 0.6, self.yp + 2.2)
+        left.box("nwell", 0.0, self.yp - 1.7, self.A, self.yp + 3.5)
+        self.buses = {"bottom": lambda k: -0.45 - 0.55 * k, "top": lambda k: self.yp + 3.95 + 0.55 * k}
+
+    # --------------------------------------------------------------------------
+    # Wiring of the half
+    # --------------------------------------------------------------------------
+
+    def column_x(self, name):
+        """x of a gate stub, left of the device's first strip."""
+        return min(self.board.ref(name + "/s:l")[1], self.board.ref(name + "/d:l")[1]) - 0.6
+
+    def stub(self, term, lane):
+        """Metal3 from a source or drain bar to its lane."""
+        return [("m3", term, (term, self.lane[lane])), ("via", "m2", "m3", (term, self.lane[lane]))]
+
+    def gate(self, name, lane):
+        """Gate strap out to the left, then Metal3 to its lane."""
+        x = self.column_x(name)
+        return [("m1", name + "/g:l", (x, name + "/g")), ("m3", (x, name + "/g"), (x, self.lane[lane])),
+                ("via", "m1", "m3", (x, name + "/g")), ("via", "m2", "m3", (x, self.lane[lane]))]
+
+    def track(self, net, x0, x1):
+        return [("m2", (x0, self.lane[net]), (x1, self.lane[net]))]
+
+    def half_nets(self):
+        A, X, ref, lane, rail = self.A, self.X, self.board.ref, self.lane, self.rail
+        nets, feeds, self.tails = {}, {}, {}
+
+        # pair columns: gates to the swap at the axis, sources joined outside, dummies tied
+        for k in "123":
+            q = "q" + k
+            tail = self.outer(k, "tail")
+            sources = [f"{q}{d}/{s}" for d in ("lb", "lt") for s in ("s0", "s1") if s in self.board.anchors[q + d]]
+            ys = sorted(self.board.point(s)[1] for s in sources)
+            nets[q + "gates"] = [("m2", q + "lb/g", (A - NEAR, q + "lb/g")), ("m2", q + "lt/g", (A - FAR, q + "lt/g"))]
+            # The sources of the two halves meet at the axis below the column, above it, or at the latch tail.
+            bridge = {"1": self.q1 - 0.4, "2": self.c2 - 0.7, "3": self.t3}[k]
+            nets[q + "tail"] = [("m2", (tail, min(ys[0], bridge)), (tail, max(ys[-1], bridge))), ("m2", (tail, bridge), (A, bridge)),
+                                *[("via", "m1", "m2", s) for s in sources]]
+            nets[q + "dummies"] = [("m3", q + "db/b", q + "dt/b")]
+
+        # stage 1
+        x_lower, x_upper, x_dummy, x_tail = (self.outer("1", d) for d in ("lower", "upper", "dummy", "tail"))
+        c1, c2 = self.c1, self.c1 + 2.2
+        y_tail = self.tails["1"] = (self.board.point("q1lb/s0")[1] + self.board.point("q1lt/s1")[1]) / 2
+        nets["tail1"] = [("m2", (x_tail, y_tail), ("tail1/d0", y_tail)), ("via", "m1", "m2", ("tail1/d0", y_tail))]
+        nets["o1n"] = [("m3", "q1lb/d0", (x_lower, "cc1/minus"), "cc1/minus"),
+                       ("m2", (x_lower, c2), (A - FAR, c2)), ("via", "m2", "m3", (x_lower, c2)),
+                       ("m1:0.16", "cln1/d0", ("cln1/d0", "cln1/g")), ("m1", ("cln1/d0", "cln1/g"), "cln1/g"),
+                       ("m1", "cln1/g", ("cln1/g", c2)), ("via", "m1", "m2", ("cln1/g", c2)),
+                       ("m2", "eq1/s", ("eq1/s", c2))]
+        nets["o1p"] = [("m3", "q1lt/d0", (x_upper, c1)), ("m2", (x_upper, c1), (A - NEAR, c1)),
+                       ("via", "m2", "m3", (x_upper, c1)), ("via", "m1", "m2", "cln1/s0")]
+
+        # stage 2
+        x_lower, x_upper, x_dummy, x_tail = (self.outer("2", d) for d in ("lower", "upper", "dummy", "tail"))
+        c1, c2 = self.c2, self.c2 + 2.2
+        y_tail = self.tails["2"] = (self.board.point("q2lb/s0")[1] + self.board.point("q2lt/s0")[1]) / 2
+        nets["tail2"] = [("m2", (x_tail, y_tail), ("tail2/d0", y_tail)), ("via", "m1", "m2", ("tail2/d0", y_tail))]
+        nets["o2p"] = [("m3", "q2lb/d0", (x_lower, "cc2/minus"), "cc2/minus"),
+                       ("m2", (x_lower, c2), (A - FAR, c2)), ("via", "m2", "m3", (x_lower, c2)),
+                       ("m1:0.16", "cln2/d0", ("cln2/d0", "cln2/g")), ("m1", ("cln2/d0", "cln2/g"), "cln2/g"),
+                       ("m1", "cln2/g", ("cln2/g", c2)), ("via", "m1", "m2", ("cln2/g", c2)),
+                       ("m2", "eq2/s", ("eq2/s", c2))]
+        nets["o2n"] = [("m3", "q2lt/d0", (x_upper, c1)), ("m2", (x_upper, c1), (A - NEAR, c1)),
+                       ("via", "m2", "m3", (x_upper, c1)), ("via", "m1", "m2", "cln2/s0")]
+
+        # storage nodes: switch drains, top plate exit and a Metal4 riser to the lower gate
+        for k, cap_name, q in (("1", "cc1", "q2"), ("2", "cc2", "q3")):
+            nets["store" + k] = [("m2", f"sp{k}/d0", f"sn{k}/d0", cap_name + "/plus"), ("via", "m1", "m2", f"sn{k}/d0"),
+                                 ("m4", cap_name + "/plus", (q + "lb/g", cap_name + "/plus"), q + "lb/g")]
+
+        # switch sources and gates
+        for k, source, on, off in (("1", "vcm", "oos1a", "oos1b"), ("2", "vcml", "oos2a", "oos2b")):
+            y = self.y1 if k == "1" else self.y2
+            nets[source] = [("m2", f"sn{k}/s0", (TRUNK[source], f"sn{k}/s0")), ("via", "m1", "m2", f"sp{k}/s0")]
+            nets[on] = [("m2", f"sn{k}/g", (f"sn{k}/g", y + 4.1), (TRUNK[on], y + 4.1))]
+            nets[off] = [("m2", f"sp{k}/g", (f"sp{k}/g", y + 3.5), (TRUNK[off], y + 3.5))]
+            feeds[source] = [("m2", self.board.point(f"sn{k}/s0")[1])]
+            feeds[on], feeds[off] = [("m2", y + 4.1)], [("m2", y + 3.5)]
+
+        # latch input pair
+        x_lower, x_upper, x_dummy, x_tail = (self.outer("3", d) for d in ("lower", "upper", "dummy", "tail"))
+        rise = self.t3 + 0.6
+        nets["xn"] = [("m3", "q3lt/d0", (x_upper, rise)), ("via", "m3", "m4", (x_upper, rise)),
+                      ("m4", (x_upper, rise), (x_upper, lane["xn"])), ("via", "m2", "m4", (x_upper, lane["xn"])),
+                      *self.track("xn", ref("pxn/d")[1], A - 0.45), *self.stub("xcn/s", "xn"), *self.stub("pxn/d", "xn")]
+        nets["xq"] = [("m3", "q3lb/d0", (x_lower, rise)), ("via", "m3", "m4", (x_lower, rise)),
+                      ("m4", (x_lower, rise), (x_lower, lane["xq"])), ("via", "m2", "m4", (x_lower, lane["xq"])),
+                      *self.track("xq", x_lower, A - 1.15)]
+
+        # latch
+        nets["dn"] = [*self.track("dn", ref("pdn/d")[1], A - 0.45),
+                      *self.stub("xcn/d", "dn"), *self.stub("lpn/d", "dn"), *self.stub("pdn/d", "dn"),
+                      *self.gate("isn", "dn"), *self.gate("isp", "dn")]
+        nets["dp"] = [*self.track("dp", self.column_x("xcn"), A - 1.15), *self.gate("xcn", "dp"), *self.gate("lpn", "dp")]
+        nets["dnb"] = [*self.track("dnb", self.column_x("sbn"), ref("isn/d")[1]),
+                       *self.stub("isn/d", "dnb"), *self.stub("isp/d", "dnb"), *self.gate("sbn", "dnb"), *self.gate("sbp", "dnb")]
+        nets["setb"] = [*self.track("setb", self.column_x("stn"), ref("sbn/d")[1]),
+                        *self.stub("sbn/d", "setb"), *self.stub("sbp/d", "setb"), *self.gate("stn", "setb"), *self.gate("stp", "setb")]
         # This lane is qc, on to the buffer; its mirror gives qt the same length.
-        "qt": [
-            *lane("qt", column(board, "bfn"), A - 0.45),
-            *stub("stn/d", "qt"), *stub("stp/d", "qt"), *stub("sfp/d", "qt"),
-        ],
-        "qc": [*lane("qc", column(board, "sfn"), A - 1.15), *gate(board, "sfn", "qc"), *gate(board, "sfp", "qc")],
-        "sn": [*lane("sn", board.ref("sfn/d")[1], board.ref("stn/s")[1]), *stub("stn/s", "sn"), *stub("sfn/d", "sn")],
-        "clk": [
-            *lane("clk", column(board, "pxn"), A),
-            *gate(board, "pdn", "clk"), *gate(board, "pxn", "clk"),
-        ],
+        nets["qt"] = [*self.track("qt", self.column_x("bfn"), A - 0.45),
+                      *self.stub("stn/d", "qt"), *self.stub("stp/d", "qt"), *self.stub("sfp/d", "qt")]
+        nets["qc"] = [*self.track("qc", self.column_x("sfn"), A - 1.15), *self.gate("sfn", "qc"), *self.gate("sfp", "qc")]
+        nets["sn"] = [*self.track("sn", ref("sfn/d")[1], ref("stn/s")[1]), *self.stub("stn/s", "sn"), *self.stub("sfn/d", "sn")]
+        nets["clk"] = [*self.track("clk", self.column_x("pxn"), A), *self.gate("pdn", "clk"), *self.gate("pxn", "clk")]
 
-        # supplies and bias
-        "vss": [
-            ("m1", "sub0/t:r", (A, "sub0/t")),
-            ("m1", "tail1/s:l", ("tail1/s:l", "sub0/t")),
-            ("m1", "tail1/s:r", ("tail1/s:r", "sub0/t")),
-            ("m1", "dum1b/g", ("dum1b/g", "sub0/t")),
-            ("m1", "dum1t/g", "dum1b/g"),
-            ("m3", (A - 7.4, "dum1t/g"), (A - 7.4, "dum2b/g")),
-            ("via", "m1", "m3", (A - 7.4, "dum1t/g")),
-            ("via", "m1", "m3", (A - 7.4, "dum2b/g")),
-            ("m1", "dum2t/g", "dum2b/g"),
-            ("m3", (VSS_X, "sub0/t"), (VSS_X, "sub2/t")),
-            ("via", "m1", "m3", (VSS_X, "sub0/t")),
-            ("via", "m2", "m3", (VSS_X, "tail1/s")),
-            ("via", "m2", "m3", (VSS_X, "tail2/s")),
-            ("via", "m1", "m3", (VSS_X, "sub2/t")),
-            ("m3", (VSS_X, "sub2/t"), (VSS_X, RAIL)),
-            ("via", "m2", "m3", (VSS_X, RAIL)),
-            ("m2", (VSS_X, RAIL), (A - 2.9, RAIL)),
-            ("via", "m1", "m2", ("sub4/t", RAIL)),
-            ("m2", "ltail/s:l", (A - 2.9, "ltail/s")),
-            ("m3", (A - 2.9, "ltail/s"), (A - 2.9, RAIL)),
-            ("via", "m2", "m3", (A - 2.9, "ltail/s")),
-            ("via", "m2", "m3", (A - 2.9, RAIL)),
-            ("m3", "isn/s", ("isn/s", RAIL)), ("via", "m2", "m3", ("isn/s", RAIL)),
-            ("m3", "sbn/s", ("sbn/s", RAIL)), ("via", "m2", "m3", ("sbn/s", RAIL)),
-            ("m3", "sfn/s", ("sfn/s", RAIL)), ("via", "m2", "m3", ("sfn/s", RAIL)),
-            ("m1", "dum3t/g", "dum3b/g"),
-            ("m2", ("dum3t/g:r", "dum3t/g"), ("dum3t/g:r", RAIL)),
-            ("via", "m1", "m2", ("dum3t/g:r", "dum3t/g")),
-        ],
-        "vdd": [
-            ("m3", (VDD_X, "nt1/t"), (VDD_X, "nt3/t")),
-            ("via", "m1", "m3", (VDD_X, "nt1/t")),
-            ("via", "m1", "m3", (VDD_X, "nt2/t")),
-            ("via", "m1", "m3", (VDD_X, "nt3/t")),
-            ("m3", "bld1/s:b", ("bld1/s", "nt1/t")),
-            ("via", "m1", "m3", ("bld1/s", "nt1/t")),
-            ("m3", "ld1/s", ("ld1/s", "nt1/t")),
-            ("via", "m1", "m3", ("ld1/s", "nt1/t")),
-            ("m3", "bld2/s:b", ("bld2/s", "nt2/t")),
-            ("via", "m1", "m3", ("bld2/s", "nt2/t")),
-            ("m3", "ld2/s", ("ld2/s", "nt2/t")),
-            ("via", "m1", "m3", ("ld2/s", "nt2/t")),
-            ("m1", "nt3/t:r", (A, "nt3/t")),
-            *[item for name in ("lpn", "isp", "sbp", "stp", "sfp", "pdn", "pxn")
-              for item in (("m3", name + "/s", (name + "/s", "nt3/t")), ("via", "m1", "m3", (name + "/s", "nt3/t")))],
-        ],
-        "vbn": [
-            ("m3", (VBN_X, LOW["vbn"]), (VBN_X, "tail2/g")),
-            ("via", "m1", "m3", (VBN_X, "tail1/g")),
-            ("via", "m1", "m3", (VBN_X, "tail2/g")),
-            ("via", "m2", "m3", (VBN_X, LOW["vbn"])),
-            ("m2", (VBN_X, LOW["vbn"]), (A, LOW["vbn"])),
-        ],
-        "vbp": [
-            ("m3", "bld1/g:t", "bld2/g:b"),
-            ("m3", "bld1/g:b", ("bld1/g", LOW["vbp"])),
-            ("via", "m2", "m3", ("bld1/g", LOW["vbp"])),
-            ("m2", ("bld1/g", LOW["vbp"]), (A, LOW["vbp"])),
-        ],
-    }
+        # tails, bleeders and loads
+        sub0 = self.board.point("sub0/t")[1]
+        nets["vss"] = [("m3", "q1db/b", (self.outer("1", "dummy"), sub0)), ("via", "m1", "m3", (self.outer("1", "dummy"), sub0)),
+                       ("m1", "q2dt/b", ("tail2/s1", "q2dt/b")),
+                       ("m3", "q3dt/b", (self.outer("3", "dummy"), rail)), ("via", "m2", "m3", (self.outer("3", "dummy"), rail))]
+        for column in ("s0", "s1"):
+            nets["vss"] += [("m1:0.16", "tail1/" + column, ("tail1/" + column, sub0)),
+                            ("m1:0.16", "tail2/" + column, ("tail2/" + column, "sub2/t"))]
+        nets["vbn"] = [("m2", "tail1/g", (TRUNK["vbn"], "tail1/g")), ("m2", "tail2/g", (TRUNK["vbn"], "tail2/g"))]
+        feeds["vbn"] = [("m2", self.board.point("tail1/g")[1]), ("m2", self.board.point("tail2/g")[1])]
+        nets["vbp"], feeds["vbp"] = [], []
+        nets["vdd"] = []
+        feeds["vdd"] = [("m1", self.board.point("nt3/t")[1])]
+        for k in "12":
+            ld, bld, cap_name, nt = "ld" + k, "bld" + k, "cc" + k, "nt" + k
+            d_x, d_y = self.board.point(ld + "/d")
+            g_x, g_y = self.board.point(ld + "/g")
+            nets["o" + k] = [("m4", cap_name + "/side", (bld + "/d0", cap_name + "/side")),
+                             ("via", "m1", "m4", (bld + "/d0", cap_name + "/side")),
+                             ("m2", ld + "/d", (bld + "/d0", d_y)), ("m1:0.16", bld + "/d0", (bld + "/d0", d_y)),
+                             ("via", "m1", "m2", (bld + "/d0", d_y)),
+                             ("m1", ld + "/g", (ld + "/g", ld + "/d"), ld + "/d")]
+            nets["vbp"] += [("m2", bld + "/g", (TRUNK["vbp"], bld + "/g"))]
+            feeds["vbp"] += [("m2", self.board.point(bld + "/g")[1])]
+            nets["vdd"] += [("m2", nt + "/t", (TRUNK["vdd"], nt + "/t")),
+                            ("m3", ld + "/s", (ld + "/s", nt + "/t")), ("via", "m1", "m3", (ld + "/s", nt + "/t")),
+                            ("m1:0.16", bld + "/s0", (bld + "/s0", nt + "/t")),
+                            ("m2", "nw" + k + "/t", (TRUNK["vdd"], "nw" + k + "/t"))]
+            feeds["vdd"] += [("m2", self.board.point(nt + "/t")[1]), ("m2", self.board.point("nw" + k + "/t")[1])]
+        feeds["vss"] = [("m1", sub0), ("m4", self.board.point("sub2/t")[1]), ("m2", rail)]
+        nets["vss"] += [("m4", "sub2/t", (TRUNK["vss"], "sub2/t")),
+                        ("m2", (TRUNK["vss"], rail), (A - 1.0, rail)),
+                        ("via", "m1", "m2", ("sub4/t", rail)),
+                        ("m2", "ltail/s:l", (A - 1.0, "ltail/s")), ("m3", (A - 1.0, "ltail/s"), (A - 1.0, rail)),
+                        ("via", "m2", "m3", (A - 1.0, "ltail/s")), ("via", "m2", "m3", (A - 1.0, rail)),
+                        *[item for name in ("isn", "sbn", "sfn")
+                          for item in (("m3", name + "/s", (name + "/s", rail)), ("via", "m2", "m3", (name + "/s", rail)))],
+                        ("m1", "sub0/t:r", (A, "sub0/t"))]
+        nets["vdd"] += [("m1", "nt3/t:r", (A, "nt3/t")),
+                        *[item for name in ("lpn", "isp", "sbp", "stp", "sfp", "pdn", "pxn")
+                          for item in (("m3", name + "/s", (name + "/s", "nt3/t")), ("via", "m1", "m3", (name + "/s", "nt3/t")))]]
+        nets["eqa"] = [("m5", (A, "eq1/g"), (TRUNK["eqa"], "eq1/g")), ("via", "m1", "m5", (A, "eq1/g")),
+                       ("m5", (A, "eq2/g"), (TRUNK["eqa"], "eq2/g")), ("via", "m1", "m5", (A, "eq2/g"))]
+        feeds["eqa"] = [("m5", self.board.point("eq1/g")[1]), ("m5", self.board.point("eq2/g")[1])]
 
+        # trunks along the outer edge, and their buses to the other half
+        for net, lines in feeds.items():
+            x, side, bus, layer = TRUNKS[net]
+            ys = [y for _, y in lines]
+            if side:
+                y_bus = self.buses[side](bus)
+                ys.append(y_bus)
+                nets[net] += [("m2" if layer == "m2" else layer, (x, y_bus), (A, y_bus)), ("via", "m3", layer, (x, y_bus))]
+            # eqa runs on Metal5 from end to end, over the other feeders.
+            trunk = "m5" if net == "eqa" else "m3"
+            nets[net] += [(trunk, (x, min(ys)), (x, max(ys))),
+                          *[("via", metal, trunk, (x, y)) for metal, y in lines if metal != trunk]]
+        return nets
 
-def center_nets(board):
-    """Shapes drawn once: on the axis, and the output buffer in the right half."""
-    return {
-        "eqa": [("m5", "eq1/g", "eq2/g")],
-        "xlatch.tail": [
-            ("m5", (A, "lp1/s"), "ltail/d"),
-            ("via", "m2", "m5", (A, "lp1/s")),
-            ("via", "m2", "m5", (A, "ln1/s")),
-        ],
-        "clk": [("m3", "ltail/g", (A, LANE["clk"])), ("via", "m2", "m3", (A, LANE["clk"]))],
-        "qc": [*gate(board, "bfn", "qt"), *gate(board, "bfp", "qt")],
-        "hit": [("m3", "bfn/d", "bfp/d")],
-        "vss": [("m3", "bfn/s", ("bfn/s", RAIL)), ("via", "m2", "m3", ("bfn/s", RAIL))],
-        "vdd": [("m3", "bfp/s", ("bfp/s", "nt3/t")), ("via", "m1", "m3", ("bfp/s", "nt3/t"))],
-    }
+    def center_nets(self):
+        """Shapes drawn once: on the axis, and the output buffer in the left half."""
+        A, lane, rail = self.A, self.lane, self.rail
+        return {
+            "xlatch.tail": [("m2", (A, self.t3), "ltail/d")],
+            "clk": [("m3", "ltail/g", (A, lane["clk"])), ("via", "m2", "m3", (A, lane["clk"]))],
+            "qc": [*self.gate("bfn", "qt"), *self.gate("bfp", "qt")],
+            "hit": [("m3", "bfn/d", "bfp/d")],
+            "vss": [("m3", "bfn/s", ("bfn/s", rail)), ("via", "m2", "m3", ("bfn/s", rail))],
+            "vdd": [("m3", "bfp/s", ("bfp/s", "nt3/t")), ("via", "m1", "m3", ("bfp/s", "nt3/t"))],
+        }
 
+    def swaps(self):
+        """Pairs of tracks exchanged at the axis: (near, far), by their heights."""
+        point = self.board.point
+        return [(point(f"q{k}lb/g")[1], point(f"q{k}lt/g")[1]) for k in "123"] + [(self.c1, self.c1 + 2.2), (self.c2, self.c2 + 2.2)]
 
-def crossings():
-    # (near net, far net, near end, far end) from the axis
-    return [
-        ("in1/g", "vt1/g", 0.45, 1.15),
-        ("in1/d", "vt1/d", 1.85, 2.55),
-        ("ip2/g", "in2/g", 0.45, 1.15),
-        ("in2/d", "ip2/d", 1.85, 2.55),
-        ("lp1/g", "ln1/g", 0.45, 1.15),
-        ("ln1/d", "lp1/d", 1.85, 2.55),
-        (LANE["dn"], LANE["dp"], 0.45, 1.15),
-        (LANE["qt"], LANE["qc"], 0.45, 1.15),
-    ]
+    def crossings(self):
+        return [(self.lane["dn"], self.lane["dp"]), (self.lane["qt"], self.lane["qc"]), (self.lane["xn"], self.lane["xq"])]
 
-
-# Ports and the inner nets that testbenches probe. A label marked "R" is put on
-# the mirror image of the point, where the partner net lies.
-LABELS = [
-    # net     point                       layer   side
-    ("in",    "in1/g:r",                  "m2",   "L"),
-    ("vthr",  "in1/g:r",                  "m2",   "R"),
-    ("vcm",   (A - 0.3, BUS1["vcm"]),     "m2",   "L"),
-    ("vcml",  (A - 0.3, BUS2["vcml"]),    "m2",   "L"),
-    ("eqa",   "eq1/g",                    "m1",   "L"),
-    ("oos1a", (A - 0.3, BUS1["oos1a"]),   "m2",   "L"),
-    ("oos1b", (A - 0.3, BUS1["oos1b"]),   "m2",   "L"),
-    ("oos2a", (A - 0.3, BUS2["oos2a"]),   "m2",   "L"),
-    ("oos2b", (A - 0.3, BUS2["oos2b"]),   "m2",   "L"),
-    ("clk",   (A - 0.3, LANE["clk"]),     "m2",   "L"),
-    ("hit",   "bfn/d",                    "m2",   "L"),
-    ("vbn",   (A - 0.3, LOW["vbn"]),      "m2",   "L"),
-    ("vbp",   (A - 0.3, LOW["vbp"]),      "m2",   "L"),
-    ("vdd",   "nt3/t:r",                  "m1",   "L"),
-    ("vss",   "sub0/t:r",                 "m1",   "L"),
-    ("o1n",   "in1/d:r",                  "m2",   "L"),
-    ("o1p",   "in1/d:r",                  "m2",   "R"),
-    ("i2n",   ("cc1/plus", "in2/g"),      "m2",   "L"),
-    ("i2p",   ("cc1/plus", "in2/g"),      "m2",   "R"),
-    ("o2p",   "in2/d:r",                  "m2",   "L"),
-    ("o2n",   "in2/d:r",                  "m2",   "R"),
-    ("lp",    ("cc2/plus", "lp1/g"),      "m2",   "L"),
-    ("ln",    ("cc2/plus", "lp1/g"),      "m2",   "R"),
-    ("tail1", "vt1/s:r",                  "m2",   "L"),
-    ("tail2", "ip2/s:r",                  "m2",   "L"),
-    ("dp",    (A - 0.45, LANE["dn"]),     "m2",   "L"),
-    ("dn",    (A - 0.45, LANE["dn"]),     "m2",   "R"),
-]
+    def labels(self):
+        """Ports and the inner nets that testbenches probe. A label marked "R"
+        is put on the mirror image of the point, where the partner net lies."""
+        A, lane = self.A, self.lane
+        return [
+            # net     point                                        layer   side
+            ("in",    (A - 0.9, "q1lb/g"),                         "m2",   "L"),
+            ("vthr",  (A - 0.9, "q1lb/g"),                         "m2",   "R"),
+            ("vcm",   (EDGE + 0.2, "sn1/s0"),                      "m2",   "L"),
+            ("vcml",  (EDGE + 0.2, "sn2/s0"),                      "m2",   "L"),
+            ("oos1a", (EDGE + 0.2, self.y1 + 4.1),                 "m2",   "L"),
+            ("oos1b", (EDGE + 0.2, self.y1 + 3.5),                 "m2",   "L"),
+            ("oos2a", (EDGE + 0.2, self.y2 + 4.1),                 "m2",   "L"),
+            ("oos2b", (EDGE + 0.2, self.y2 + 3.5),                 "m2",   "L"),
+            ("eqa",   (TRUNK["eqa"] + 1.0, "eq1/g"),               "m5",   "L"),
+            ("clk",   (A - 0.3, lane["clk"]),                      "m2",   "L"),
+            ("hit",   "bfn/d",                                     "m2",   "L"),
+            ("vbn",   (TRUNK["vbn"], "tail1/g"),                   "m3",   "L"),
+            ("vbp",   (TRUNK["vbp"], "bld1/g"),                    "m3",   "L"),
+            ("vdd",   "nt3/t:r",                                   "m1",   "L"),
+            ("vss",   "sub0/t:r",                                  "m1",   "L"),
+            ("o1n",   (self.outer("1", "lower"), self.c1 + 2.2),   "m2",   "L"),
+            ("o1p",   (self.outer("1", "lower"), self.c1 + 2.2),   "m2",   "R"),
+            ("i2n",   (A - 0.9, "q2lb/g"),                         "m2",   "L"),
+            ("i2p",   (A - 0.9, "q2lb/g"),                         "m2",   "R"),
+            ("o2p",   (self.outer("2", "lower"), self.c2 + 2.2),   "m2",   "L"),
+            ("o2n",   (self.outer("2", "lower"), self.c2 + 2.2),   "m2",   "R"),
+            ("lp",    (A - 0.9, "q3lb/g"),                         "m2",   "L"),
+            ("ln",    (A - 0.9, "q3lb/g"),                         "m2",   "R"),
+            ("tail1", (self.outer("1", "tail") - 1.0, self.tails["1"]), "m2",   "L"),
+            ("tail2", (self.outer("2", "tail") - 1.0, self.tails["2"]), "m2",   "L"),
+            ("dp",    (A - 0.45, lane["dn"]),                      "m2",   "L"),
+            ("dn",    (A - 0.45, lane["dn"]),                      "m2",   "R"),
+        ]
 
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-def part_size(sizes, device, part):
-    w, l, ng = sizes[device]
-    if part == "half":
-        return (w / 2, l, ng // 2) if ng % 2 == 0 else (w / 2, l, ng)
-    if part == "axis2":
-        # Two fingers with the drain between them on the axis, so the device is its own mirror image.
-        return w, l, 2 * ng
-    if part == "dummy":
-        half = part_size(sizes, device, "half")
-        return half[0] / half[2], l, 1
-    return w, l, ng
-
-
 def build():
     sizes, kinds = read_sizes(CIRCUIT)
-
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
     half = layout.create_cell(TOP + "_half")
-    kit, board = Kit(layout), Board()
-    left, middle = Drawing(layout, half), Drawing(layout, top)
-
-    # devices
-    for (name, device, x, y, orient, align, part), target in [(row, left) for row in PLACE] + [(row, middle) for row in SINGLE]:
-        if part.startswith("axis"):
-            target = middle
-        if device not in sizes:
-            raise LayoutError(f"no device {device} in the netlist")
-        if part == "cap":
-            w, l, _ = sizes[device]
-            board.anchors[name] = cap(kit, target, w, l, x, y, orient, align, exit_x=CAP_EXIT)
-            continue
-        if part == "rows":
-            w, l, ng = sizes[device]
-            pitch, drain = ROW_WIDE if name == "bld1" else (ROW_PITCH, BAR_D)
-            board.anchors[name] = rows(kit, target, kinds[device], w, l, ng, BLEED_ROWS, x, y, pitch, drain)
-            continue
-        w, l, ng = part_size(sizes, device, part)
-        if align == "c":
-            x, align = x - (ng * (l + 0.38) + 0.30) / 2, "l"
-        board.anchors[name] = mos(kit, target, kinds[device], w, l, ng, x, y, orient, align,
-                                  dummy=part == "dummy", axis=part == "axis", swap=part == "swap")
-    for name, kind, x, y, length in TAPS:
-        board.anchors[name] = tap(kit, left, kind, length, x, y)
-    for x0, y0, x1, y1 in NWELLS:
-        left.box("nwell", x0, y0, x1, y1)
-
-    # wires
-    for net, items in half_nets(board).items():
+    core = Core(sizes, kinds, layout, half, top)
+    core.place()
+    for net, items in core.half_nets().items():
         for item in items:
-            board.draw(left, item)
-    for near, far, d_near, d_far in crossings():
-        level = lambda where: where if isinstance(where, float) else board.point(where)[1]
-        crossing(middle, A, level(near), level(far), d_near, d_far)
-    for net, items in center_nets(board).items():
+            core.board.draw(core.left, item)
+    for near, far in core.swaps():
+        swap(core.middle, core.A, near, far, NEAR, FAR)
+    for near, far in core.crossings():
+        crossing(core.middle, core.A, near, far, 0.45, 1.15)
+    for net, items in core.center_nets().items():
         for item in items:
-            board.draw(middle, item)
-
-    # the two halves
-    for trans in (pya.DTrans(), pya.DTrans(pya.DTrans.M90, pya.DVector(2 * A, 0.0))):
+            core.board.draw(core.middle, item)
+    for trans in (pya.DTrans(), pya.DTrans(pya.DTrans.M90, pya.DVector(2 * core.A, 0.0))):
         top.insert(pya.DCellInstArray(half.cell_index(), trans)).flatten(1)
     layout.delete_cell(half.cell_index())
-
-    # labels
-    for net, where, layer, side in LABELS:
-        x, y = board.point(where)
-        x = 2 * A - x if side == "R" else x
-        middle.box(layer + "pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        middle.text(layer + "pin", net, x, y)
+    for net, where, layer, side in core.labels():
+        x, y = core.board.point(where)
+        x = 2 * core.A - x if side == "R" else x
+        core.middle.box(layer + "pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        core.middle.text(layer + "pin", net, x, y)
     return layout, top
 
 
