@@ -251,29 +251,35 @@ def mos(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", swap=False, a
 
 
 def fet(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", taps=None, swap=False, dummy=0.0):
-    """One MOS with a single-contact head just beyond its active and Metal1 taps of its strips on the other side.
+    """One MOS with a single-contact head just beyond its active and Metal1 taps of its strips.
 
     taps maps "s" or "d" to the depth of that role's Via1 pads below the
-    active. A dummy has gate and strips tied under one Metal1 plate, tapped at
-    the given depth.
+    active, or, if negative, to their height above it on the head side; the
+    head of a single finger then moves over the other strip. A dummy has gate
+    and strips tied under one Metal1 plate, tapped at the given depth.
     """
     pcell = kit.cell(kind, w=um(w), l=um(l), ng=str(ng))
     activ = kit.boxes(pcell, "activ")[0]
     polys = [b.moved(-activ.left, -activ.bottom) for b in kit.boxes(pcell, "poly")]
     strips = [b.moved(-activ.left, -activ.bottom) for b in kit.boxes(pcell, "m1")]
     h = activ.height()
+    taps = taps or {}
+    roles = ["s" if (k % 2 == 0) != swap else "d" for k in range(len(strips))]
 
     def draw(canvas):
         # The head pad must clear the strip ends, so a short gate keeps the usual gap.
-        gap = HEAD if l >= 0.5 else 0.2
+        gap = HEAD if l >= 0.5 else GATE_GAP
         middle = polys[0].center().x
+        up = [s for s, role in zip(strips, roles) if taps.get(role, 0.0) < 0]
+        if up and len(polys) == 1:
+            middle = [s for s, role in zip(strips, roles) if taps.get(role, 0.0) >= 0][0].center().x
         bar = h + gap
         for p in polys:
             canvas.box("poly", p.left, p.top - 0.01, p.right, bar + 0.01)
         if len(polys) > 1:
             canvas.box("poly", polys[0].left, bar, polys[-1].right, bar + 0.30)
         else:
-            canvas.box("poly", middle - 0.15, bar, middle + 0.15, bar + 0.30)
+            canvas.box("poly", min(middle - 0.15, polys[0].left), bar, max(middle + 0.15, polys[0].right), bar + 0.30)
         canvas.box("cont", middle - 0.08, bar + 0.07, middle + 0.08, bar + 0.23)
         head = pya.DBox(middle - 0.155, bar, middle + 0.155, bar + 0.30)
         canvas.box("m1", head.left, head.bottom, head.right, head.top)
@@ -286,15 +292,18 @@ def fet(kit, target, kind, w, l, ng, x, y, orient="R0", align="l", taps=None, sw
             anchors["b"] = ("m1", pya.DBox(xc - 0.145, -dummy - 0.145, xc + 0.145, -dummy + 0.145))
             return anchors
         count = {"s": 0, "d": 0}
-        for k, s in enumerate(strips):
-            role = "s" if (k % 2 == 0) != swap else "d"
+        for s, role in zip(strips, roles):
             name = f"{role}{count[role]}"
             count[role] += 1
             xc = s.center().x
-            if taps and role in taps:
+            if role in taps:
+                # below the active, or above it and stepped away from the head
                 depth = taps[role]
-                canvas.box("m1", s.left, -depth - 0.145, s.right, s.bottom + 0.01)
-                pad = pya.DBox(xc - 0.145, -depth - 0.145, xc + 0.145, -depth + 0.145)
+                yc = -depth if depth > 0 else h - depth
+                canvas.box("m1", s.left, min(yc - 0.145, s.bottom), s.right, max(yc + 0.145, s.top))
+                if depth < 0:
+                    xc += 0.15 if xc > middle else -0.15
+                pad = pya.DBox(xc - 0.145, yc - 0.145, xc + 0.145, yc + 0.145)
                 canvas.box("m1", pad.left, pad.bottom, pad.right, pad.top)
                 anchors[name] = ("m1", pad)
             else:
@@ -502,7 +511,7 @@ def crossing(canvas, axis, y_near, y_far, d_near, d_far):
 # mostly a distance u from the axis, x = A - u, and every height follows from
 # the devices below it, so that other sizes in the netlist move rows along.
 
-PAIR_GAP    = 1.7     # axis to the inner edge of a pair column
+PAIR_GAP    = 1.4     # axis to the inner edge of a pair column
 PAIR_SPACE  = 0.4     # between the devices of a column
 CAP_GAP     = 4.2     # axis to the inner edge of a capacitor
 NEAR, FAR   = 0.45, 1.1
@@ -575,18 +584,19 @@ class Core:
         self.pairs = {"1": half_size(sizes, "xstage1.xinp"), "2": half_size(sizes, "xstage2.xinn"),
                       "3": half_size(sizes, "xlatch.xinp")}
 
-        # heights
+        # heights: each lower gate of a column sits level with the top plate exit below it
         self.q1 = 1.4
         self.c1 = self.q1 + self.column_height("1") + 0.6
         self.e1 = self.c1 + 3.2
         self.y1b = self.e1 + 3.6
         self.y1 = self.y1b + self.l1
-        self.q2 = self.y1 + 2.3
+        self.q2 = self.y1 + 1.35 - self.lower_gate("2")
+        self.tail2 = self.y1 + 6.0
         self.c2 = self.q2 + self.column_height("2") + 1.2
         self.e2 = self.c2 + 3.2
-        self.y2b = self.e2 + 3.6
+        self.y2b = max(self.e2 + 3.6, self.tail2 + 2 * sizes["xstage2.xtail"][1] + 0.6 + 1.7)
         self.y2 = self.y2b + self.l2
-        self.q3 = self.y2 + 2.3
+        self.q3 = self.y2 + 1.35 - self.lower_gate("3")
         self.t3 = self.q3 + self.column_height("3") + 0.5
         self.yl = self.t3 + 2.4
         self.yp = self.yl + P_ROW
@@ -595,6 +605,11 @@ class Core:
 
     def X(self, u):
         return self.A - u
+
+    def lower_gate(self, k):
+        """Height of the lower gate above the bottom of column k."""
+        w, l, ng = self.pairs[k]
+        return self.kit.activ("nmos", w / ng, l, 1).width() + PAIR_SPACE + self.kit.activ("nmos", w, l, ng).width() / 2
 
     def column_height(self, k):
         w, l, ng = self.pairs[k]
@@ -643,19 +658,20 @@ class Core:
 
         # stage 2
         w, l, ng = half_size(sizes, "xstage2.xtail")
-        anchors["tail2"] = stack(kit, left, "nmos", w / ng, l, ng, 2, X(TAIL_U) - 9.06, self.q2 + 3.3, l + 0.6,
+        anchors["tail2"] = stack(kit, left, "nmos", w / ng, l, ng, 2, X(TAIL_U) - 9.06, self.tail2, l + 0.6,
                                  head="bottom")
-        anchors["sub2"] = tap(kit, left, "ptap1", 9.06, X(TAIL_U) - 9.06, self.q2 + 3.3 + 2 * l + 0.6 + 0.5)
+        anchors["sub2"] = tap(kit, left, "ptap1", 9.06, X(TAIL_U) - 9.06, self.tail2 + 2 * l + 0.6 + 0.5)
         anchors["cln2"] = fet(kit, left, "nmos", *sizes["xclp2"], X(1.72), self.c2 + 0.45, "R0", "r", taps={"s": 0.45})
         anchors["eq2"] = mos(kit, middle, "nmos", *sizes["xeq2"], self.A, self.e2, "R0", "c", axis=1.5)
         anchors["cc2"] = cap(kit, left, self.w2, self.l2, X(CAP_GAP), self.y2b, "MY", "r", side=self.l2 / 2)
 
         # offset storage switches, beside the top plate exits
         for k, (n, p), y in (("1", ("xs1nn", "xs1np"), self.y1), ("2", ("xs2pn", "xs2pp"), self.y2)):
-            anchors["sn" + k] = fet(kit, left, "nmos", *sizes[n], X(6.3), y + 1.7, "R0", "r", taps={"d": 0.35, "s": 0.9})
-            anchors["sp" + k] = fet(kit, left, "pmos", *sizes[p], X(7.95), y + 1.7, "R0", "r", taps={"d": 0.35, "s": 0.9})
-            anchors["nw" + k] = tap(kit, left, "ntap1", 1.0, X(10.4), y + 1.7)
-            left.box("nwell", X(10.7), y + 1.39, X(7.64), y + 3.01)
+            # The sources leave upwards, away from the drains on the storage line.
+            anchors["sn" + k] = fet(kit, left, "nmos", *sizes[n], X(5.9), y + 1.7, "R0", "r", taps={"d": 0.35, "s": -0.7})
+            anchors["sp" + k] = fet(kit, left, "pmos", *sizes[p], X(7.35), y + 1.7, "R0", "r", taps={"d": 0.35, "s": -0.7})
+            anchors["nw" + k] = tap(kit, left, "ntap1", 1.0, X(9.6), y + 1.7)
+            left.box("nwell", X(9.9), y + 1.39, X(7.04), y + 3.01)
 
         # bleeders and loads beside the capacitors, their drains level with the top of the plate
         for k, bleeder, load, yt in (("1", "xstage1.xbldn", "xstage1.xloadn", self.y1),
@@ -741,7 +757,7 @@ class Core:
         # stage 2
         x_lower, x_upper, x_dummy, x_tail = (self.outer("2", d) for d in ("lower", "upper", "dummy", "tail"))
         c1, c2 = self.c2, self.c2 + 2.2
-        y_tail = self.tails["2"] = (self.board.point("q2lb/s0")[1] + self.board.point("q2lt/s0")[1]) / 2
+        y_tail = self.tails["2"] = self.c2 - 0.7
         nets["tail2"] = [("m2", (x_tail, y_tail), ("tail2/d0", y_tail)), ("via", "m1", "m2", ("tail2/d0", y_tail))]
         nets["o2p"] = [("m3", "q2lb/d0", (x_lower, "cc2/minus"), "cc2/minus"),
                        ("m2", (x_lower, c2), (A - FAR, c2)), ("via", "m2", "m3", (x_lower, c2)),
@@ -759,11 +775,11 @@ class Core:
         # switch sources and gates
         for k, source, on, off in (("1", "vcm", "oos1a", "oos1b"), ("2", "vcml", "oos2a", "oos2b")):
             y = self.y1 if k == "1" else self.y2
-            nets[source] = [("m2", f"sn{k}/s0", (TRUNK[source], f"sn{k}/s0")), ("via", "m1", "m2", f"sp{k}/s0")]
-            nets[on] = [("m2", f"sn{k}/g", (f"sn{k}/g", y + 4.1), (TRUNK[on], y + 4.1))]
-            nets[off] = [("m2", f"sp{k}/g", (f"sp{k}/g", y + 3.5), (TRUNK[off], y + 3.5))]
-            feeds[source] = [("m2", self.board.point(f"sn{k}/s0")[1])]
-            feeds[on], feeds[off] = [("m2", y + 4.1)], [("m2", y + 3.5)]
+            nets[source] = [("m4", f"sn{k}/s0", (TRUNK[source], f"sn{k}/s0")), ("via", "m1", "m4", f"sp{k}/s0")]
+            nets[on] = [("m2", f"sn{k}/g", (f"sn{k}/g", y + 4.9), (TRUNK[on], y + 4.9))]
+            nets[off] = [("m2", f"sp{k}/g", (f"sp{k}/g", y + 4.3), (TRUNK[off], y + 4.3))]
+            feeds[source] = [("m4", self.board.point(f"sn{k}/s0")[1])]
+            feeds[on], feeds[off] = [("m2", y + 4.9)], [("m2", y + 4.3)]
 
         # latch input pair
         x_lower, x_upper, x_dummy, x_tail = (self.outer("3", d) for d in ("lower", "upper", "dummy", "tail"))
@@ -794,7 +810,10 @@ class Core:
         # tails, bleeders and loads
         sub0 = self.board.point("sub0/t")[1]
         nets["vss"] = [("m3", "q1db/b", (self.outer("1", "dummy"), sub0)), ("via", "m1", "m3", (self.outer("1", "dummy"), sub0)),
-                       ("m1", "q2dt/b", ("tail2/s1", "q2dt/b")),
+                       ("m3", "q2dt/b", (self.outer("2", "dummy"), self.tail2 + 1.0)),
+                       ("m2", (self.outer("2", "dummy"), self.tail2 + 1.0), ("tail2/s1", self.tail2 + 1.0)),
+                       ("via", "m2", "m3", (self.outer("2", "dummy"), self.tail2 + 1.0)),
+                       ("via", "m1", "m2", ("tail2/s1", self.tail2 + 1.0)),
                        ("m3", "q3dt/b", (self.outer("3", "dummy"), rail)), ("via", "m2", "m3", (self.outer("3", "dummy"), rail))]
         for column in ("s0", "s1"):
             nets["vss"] += [("m1:0.16", "tail1/" + column, ("tail1/" + column, sub0)),
@@ -878,12 +897,12 @@ class Core:
             # net     point                                        layer   side
             ("in",    (A - 0.9, "q1lb/g"),                         "m2",   "L"),
             ("vthr",  (A - 0.9, "q1lb/g"),                         "m2",   "R"),
-            ("vcm",   (EDGE + 0.2, "sn1/s0"),                      "m2",   "L"),
-            ("vcml",  (EDGE + 0.2, "sn2/s0"),                      "m2",   "L"),
-            ("oos1a", (EDGE + 0.2, self.y1 + 4.1),                 "m2",   "L"),
-            ("oos1b", (EDGE + 0.2, self.y1 + 3.5),                 "m2",   "L"),
-            ("oos2a", (EDGE + 0.2, self.y2 + 4.1),                 "m2",   "L"),
-            ("oos2b", (EDGE + 0.2, self.y2 + 3.5),                 "m2",   "L"),
+            ("vcm",   (EDGE + 0.2, "sn1/s0"),                      "m4",   "L"),
+            ("vcml",  (EDGE + 0.2, "sn2/s0"),                      "m4",   "L"),
+            ("oos1a", (EDGE + 0.2, self.y1 + 4.9),                 "m2",   "L"),
+            ("oos1b", (EDGE + 0.2, self.y1 + 4.3),                 "m2",   "L"),
+            ("oos2a", (EDGE + 0.2, self.y2 + 4.9),                 "m2",   "L"),
+            ("oos2b", (EDGE + 0.2, self.y2 + 4.3),                 "m2",   "L"),
             ("eqa",   (TRUNK["eqa"] + 1.0, "eq1/g"),               "m5",   "L"),
             ("clk",   (A - 0.3, lane["clk"]),                      "m2",   "L"),
             ("hit",   "bfn/d",                                     "m2",   "L"),
