@@ -512,7 +512,7 @@ def crossing(canvas, axis, y_near, y_far, d_near, d_far):
 # the devices below it, so that other sizes in the netlist move rows along.
 
 PAIR_GAP    = 1.4     # axis to the inner edge of a pair column
-PAIR_SPACE  = 0.4     # between the devices of a column
+PAIR_SPACE  = {"1": 0.4, "2": 1.0, "3": 1.0}    # between the devices of a column, wider where the gates store
 CAP_GAP     = 4.2     # axis to the inner edge of a capacitor
 NEAR, FAR   = 0.45, 1.1
 DEPTH       = {"tail": 0.45, "upper": 1.05, "lower": 1.7, "dummy": 2.35}
@@ -537,7 +537,7 @@ TRUNKS = {
 TRUNK = {net: x for net, (x, side, bus, layer) in TRUNKS.items()}
 BLEED_PITCH = 0.8
 TAIL_U      = 5.3     # axis to the inner edge of a tail
-LANES       = ["clk", "dn", "dp", "qt", "qc", "xn", "xq", "dnb", "setb", "sn"]
+LANES       = ["clk", "xn", "xq", "dnb", "dn", "dp", "setb", "qt", "qc", "sn"]
 P_ROW       = 2.15 + 0.65 * len(LANES) + 1.2    # latch n row to p row
 
 # The latch keeps its own rows: n devices, lanes, p devices.
@@ -609,11 +609,11 @@ class Core:
     def lower_gate(self, k):
         """Height of the lower gate above the bottom of column k."""
         w, l, ng = self.pairs[k]
-        return self.kit.activ("nmos", w / ng, l, 1).width() + PAIR_SPACE + self.kit.activ("nmos", w, l, ng).width() / 2
+        return self.kit.activ("nmos", w / ng, l, 1).width() + PAIR_SPACE[k] + self.kit.activ("nmos", w, l, ng).width() / 2
 
     def column_height(self, k):
         w, l, ng = self.pairs[k]
-        return 2 * self.kit.activ("nmos", w, l, ng).width() + 2 * self.kit.activ("nmos", w / ng, l, 1).width() + 3 * PAIR_SPACE
+        return 2 * self.kit.activ("nmos", w, l, ng).width() + 2 * self.kit.activ("nmos", w / ng, l, 1).width() + 3 * PAIR_SPACE[k]
 
     def outer(self, k, depth):
         """x of a tap line outside pair column k."""
@@ -640,7 +640,7 @@ class Core:
             self.board.anchors[f"q{k}{name}"] = fet(self.kit, self.left, "nmos", dw, dl, dng, self.X(PAIR_GAP), y,
                                                     "R270", "r", taps=taps, swap=name == "lt" and dng % 2 == 1,
                                                     dummy=0.0 if taps else DEPTH["dummy"])
-            y += self.kit.activ("nmos", dw, dl, dng).width() + PAIR_SPACE
+            y += self.kit.activ("nmos", dw, dl, dng).width() + PAIR_SPACE[k]
 
     def place(self):
         kit, left, middle, anchors, sizes, X = self.kit, self.left, self.middle, self.board.anchors, self.sizes, self.X
@@ -787,7 +787,10 @@ class Core:
         nets["xn"] = [("m3", "q3lt/d0", (x_upper, rise)), ("via", "m3", "m4", (x_upper, rise)),
                       ("m4", (x_upper, rise), (x_upper, lane["xn"])), ("via", "m2", "m4", (x_upper, lane["xn"])),
                       *self.track("xn", ref("pxn/d")[1], A - 0.45), *self.stub("xcn/s", "xn"), *self.stub("pxn/d", "xn")]
-        nets["xq"] = [("m3", "q3lb/d0", (x_lower, rise)), ("via", "m3", "m4", (x_lower, rise)),
+        # The lower drain passes under the storage riser on Metal2, below a grounded Metal3 patch.
+        y_gate = self.board.point("q3lb/g")[1]
+        nets["xq"] = [("m2", "q3lb/d0", (x_lower, y_gate + 0.8)), ("via", "m2", "m3", (x_lower, y_gate + 0.8)),
+                      ("m3", (x_lower, y_gate + 0.8), (x_lower, rise)), ("via", "m3", "m4", (x_lower, rise)),
                       ("m4", (x_lower, rise), (x_lower, lane["xq"])), ("via", "m2", "m4", (x_lower, lane["xq"])),
                       *self.track("xq", x_lower, A - 1.15)]
 
@@ -807,14 +810,15 @@ class Core:
         nets["sn"] = [*self.track("sn", ref("sfn/d")[1], ref("stn/s")[1]), *self.stub("stn/s", "sn"), *self.stub("sfn/d", "sn")]
         nets["clk"] = [*self.track("clk", self.column_x("pxn"), A), *self.gate("pdn", "clk"), *self.gate("pxn", "clk")]
 
-        # tails, bleeders and loads
+        # tails, bleeders and loads; the stage-2 dummies are tied to a source column of their tail
         sub0 = self.board.point("sub0/t")[1]
+        y_tie = max(self.board.point("q2dt/b")[1], self.tail2 + 0.5)
         nets["vss"] = [("m3", "q1db/b", (self.outer("1", "dummy"), sub0)), ("via", "m1", "m3", (self.outer("1", "dummy"), sub0)),
-                       ("m3", "q2dt/b", (self.outer("2", "dummy"), self.tail2 + 1.0)),
-                       ("m2", (self.outer("2", "dummy"), self.tail2 + 1.0), ("tail2/s1", self.tail2 + 1.0)),
-                       ("via", "m2", "m3", (self.outer("2", "dummy"), self.tail2 + 1.0)),
-                       ("via", "m1", "m2", ("tail2/s1", self.tail2 + 1.0)),
-                       ("m3", "q3dt/b", (self.outer("3", "dummy"), rail)), ("via", "m2", "m3", (self.outer("3", "dummy"), rail))]
+                       ("m3", "q2dt/b", (self.outer("2", "dummy"), y_tie)),
+                       ("m2", (self.outer("2", "dummy"), y_tie), ("tail2/s1", y_tie)),
+                       ("via", "m2", "m3", (self.outer("2", "dummy"), y_tie)), ("via", "m1", "m2", ("tail2/s1", y_tie)),
+                       ("m3", "q3dt/b", (self.outer("3", "dummy"), rail)), ("via", "m2", "m3", (self.outer("3", "dummy"), rail)),
+                       ("m3:0.7", (self.outer("3", "lower") - 0.2, "q3lb/g"), (self.outer("3", "dummy"), "q3lb/g"))]
         for column in ("s0", "s1"):
             nets["vss"] += [("m1:0.16", "tail1/" + column, ("tail1/" + column, sub0)),
                             ("m1:0.16", "tail2/" + column, ("tail2/" + column, "sub2/t"))]
