@@ -96,6 +96,7 @@ HEAD      = 0.08    # active edge to the head of a pair gate, for Cnt.e
 BAR_S     = 0.60    # active edge to source bar
 BAR_D     = 1.20    # active edge to drain bar
 TAP_H     = 1.00    # ntap1 needs 1 um for its buried layer (NBL.a)
+EXIT      = 1.60    # MIM edge to the top plate's TopVia1, so its Metal5 island stands well off the bottom plate
 
 
 def snap(x):
@@ -377,13 +378,12 @@ def cap(kit, target, w, l, x, y, orient="R0", align="l", side=None):
 
     def draw(canvas):
         # top plate: TopMetal1 strap, TopVia1 on a Metal5 island, down to Metal4
-        top = l + 1.35
-        canvas.box("tm1", exit_x - 0.82, l - 0.8, exit_x + 0.82, l + 2.0)
+        top = l + EXIT
+        canvas.box("tm1", exit_x - 0.82, l - 0.8, exit_x + 0.82, top + 0.63)
         canvas.square("tv1", exit_x, top, 0.42)
-        canvas.box("m5", exit_x - 0.5, top - 0.5, exit_x + 0.5, top + 0.5)
-        for dx in (-0.23, 0.23):
-            canvas.square("v4", exit_x + dx, top, VIA)
-        plus = pya.DBox(exit_x - 0.4, top - 0.3, exit_x + 0.4, top + 0.3)
+        canvas.square("m5", exit_x, top, 0.62)
+        canvas.square("v4", exit_x, top, VIA)
+        plus = pya.DBox(exit_x - 0.2, top - 0.2, exit_x + 0.2, top + 0.2)
         canvas.box("m4", plus.left, plus.bottom, plus.right, plus.top)
         anchors = {"plus": ("m4", plus)}
 
@@ -590,13 +590,13 @@ class Core:
         self.e1 = self.c1 + 3.2
         self.y1b = self.e1 + 3.6
         self.y1 = self.y1b + self.l1
-        self.q2 = self.y1 + 1.35 - self.lower_gate("2")
-        self.tail2 = self.y1 + 6.0
+        self.q2 = self.y1 + EXIT - self.lower_gate("2")
+        self.tail2 = self.y1 + EXIT + 4.4
         self.c2 = self.q2 + self.column_height("2") + 1.2
         self.e2 = self.c2 + 3.2
         self.y2b = max(self.e2 + 3.6, self.tail2 + 2 * sizes["xstage2.xtail"][1] + 0.6 + 1.7)
         self.y2 = self.y2b + self.l2
-        self.q3 = self.y2 + 1.35 - self.lower_gate("3")
+        self.q3 = self.y2 + EXIT - self.lower_gate("3")
         self.t3 = self.q3 + self.column_height("3") + 0.5
         self.yl = self.t3 + 2.4
         self.yp = self.yl + P_ROW
@@ -668,10 +668,10 @@ class Core:
         # offset storage switches, beside the top plate exits
         for k, (n, p), y in (("1", ("xs1nn", "xs1np"), self.y1), ("2", ("xs2pn", "xs2pp"), self.y2)):
             # The sources leave upwards, away from the drains on the storage line.
-            anchors["sn" + k] = fet(kit, left, "nmos", *sizes[n], X(5.9), y + 1.7, "R0", "r", taps={"d": 0.35, "s": -0.7})
-            anchors["sp" + k] = fet(kit, left, "pmos", *sizes[p], X(7.35), y + 1.7, "R0", "r", taps={"d": 0.35, "s": -0.7})
-            anchors["nw" + k] = tap(kit, left, "ntap1", 1.0, X(9.6), y + 1.7)
-            left.box("nwell", X(9.9), y + 1.39, X(7.04), y + 3.01)
+            anchors["sn" + k] = fet(kit, left, "nmos", *sizes[n], X(5.9), y + EXIT + 0.35, "R0", "r", taps={"d": 0.35, "s": -0.7})
+            anchors["sp" + k] = fet(kit, left, "pmos", *sizes[p], X(7.35), y + EXIT + 0.35, "R0", "r", taps={"d": 0.35, "s": -0.7})
+            anchors["nw" + k] = tap(kit, left, "ntap1", 1.0, X(9.6), y + EXIT + 0.35)
+            left.box("nwell", X(9.9), y + EXIT + 0.04, X(7.04), y + EXIT + 1.66)
 
         # bleeders and loads beside the capacitors, their drains level with the top of the plate
         for k, bleeder, load, yt in (("1", "xstage1.xbldn", "xstage1.xloadn", self.y1),
@@ -776,10 +776,10 @@ class Core:
         for k, source, on, off in (("1", "vcm", "oos1a", "oos1b"), ("2", "vcml", "oos2a", "oos2b")):
             y = self.y1 if k == "1" else self.y2
             nets[source] = [("m4", f"sn{k}/s0", (TRUNK[source], f"sn{k}/s0")), ("via", "m1", "m4", f"sp{k}/s0")]
-            nets[on] = [("m2", f"sn{k}/g", (f"sn{k}/g", y + 4.9), (TRUNK[on], y + 4.9))]
-            nets[off] = [("m2", f"sp{k}/g", (f"sp{k}/g", y + 4.3), (TRUNK[off], y + 4.3))]
+            nets[on] = [("m2", f"sn{k}/g", (f"sn{k}/g", y + EXIT + 3.3), (TRUNK[on], y + EXIT + 3.3))]
+            nets[off] = [("m2", f"sp{k}/g", (f"sp{k}/g", y + EXIT + 2.7), (TRUNK[off], y + EXIT + 2.7))]
             feeds[source] = [("m4", self.board.point(f"sn{k}/s0")[1])]
-            feeds[on], feeds[off] = [("m2", y + 4.9)], [("m2", y + 4.3)]
+            feeds[on], feeds[off] = [("m2", y + EXIT + 3.3)], [("m2", y + EXIT + 2.7)]
 
         # latch input pair
         x_lower, x_upper, x_dummy, x_tail = (self.outer("3", d) for d in ("lower", "upper", "dummy", "tail"))
@@ -903,10 +903,10 @@ class Core:
             ("vthr",  (A - 0.9, "q1lb/g"),                         "m2",   "R"),
             ("vcm",   (EDGE + 0.2, "sn1/s0"),                      "m4",   "L"),
             ("vcml",  (EDGE + 0.2, "sn2/s0"),                      "m4",   "L"),
-            ("oos1a", (EDGE + 0.2, self.y1 + 4.9),                 "m2",   "L"),
-            ("oos1b", (EDGE + 0.2, self.y1 + 4.3),                 "m2",   "L"),
-            ("oos2a", (EDGE + 0.2, self.y2 + 4.9),                 "m2",   "L"),
-            ("oos2b", (EDGE + 0.2, self.y2 + 4.3),                 "m2",   "L"),
+            ("oos1a", (EDGE + 0.2, self.y1 + EXIT + 3.3),                 "m2",   "L"),
+            ("oos1b", (EDGE + 0.2, self.y1 + EXIT + 2.7),                 "m2",   "L"),
+            ("oos2a", (EDGE + 0.2, self.y2 + EXIT + 3.3),                 "m2",   "L"),
+            ("oos2b", (EDGE + 0.2, self.y2 + EXIT + 2.7),                 "m2",   "L"),
             ("eqa",   (TRUNK["eqa"] + 1.0, "eq1/g"),               "m5",   "L"),
             ("clk",   (A - 0.3, lane["clk"]),                      "m2",   "L"),
             ("hit",   "bfn/d",                                     "m2",   "L"),
