@@ -515,7 +515,7 @@ PAIR_GAP    = 1.4     # axis to the inner edge of a pair column
 PAIR_SPACE  = {"1": 0.4, "2": 1.0, "3": 1.0}    # between the devices of a column, wider where the gates store
 CAP_GAP     = 4.2     # axis to the inner edge of a capacitor
 NEAR, FAR   = 0.45, 1.1
-DEPTH       = {"tail": 0.45, "upper": 1.05, "lower": 1.7, "dummy": 2.35}
+DEPTH       = {"upper": 0.45, "tail": 1.05, "lower": 1.7, "dummy": 2.35}
 EDGE        = 5.1     # left edge to the nearest device
 
 # Lines along the outer edge, by their distance from it, and the bus under or
