@@ -15,6 +15,8 @@ NETS = [
     ("i2n", "i2p",  3.0),
     ("o2p", "o2n",  15.0),
     ("lp",  "ln",   3.0),
+    ("xlatch_xn", "xlatch_xp", None),
+    ("dn",  "dp",   None),
 ]
 PAIR_LIMIT = 0.1    # fF between the nets of a pair
 
@@ -61,7 +63,7 @@ def report(totals, nets=NETS):
     missing = [net for pair in nets for net in pair[:2] if net not in totals]
     if missing:
         raise WiringError(f"nets missing from the extracted netlist: {' '.join(missing)}")
-    lines = [f"{'net':6s} {'fF':>7s}   {'partner':7s} {'fF':>7s}   {'diff':>6s}   budget"]
+    lines = [f"{'net':9s} {'fF':>7s}   {'partner':9s} {'fF':>7s}   {'diff':>6s}   budget"]
     for net, partner, budget in nets:
         first, second = totals[net], totals[partner]
         diff = abs(first - second)
@@ -69,7 +71,7 @@ def report(totals, nets=NETS):
         if budget is not None:
             marks.append(f"{budget:g} fF " + ("met" if max(first, second) <= budget else "OVER"))
         marks.append("pair met" if diff <= PAIR_LIMIT else "pair OVER")
-        lines.append(f"{net:6s} {first:7.2f}   {partner:7s} {second:7.2f}   {diff:6.3f}   {', '.join(marks)}")
+        lines.append(f"{net:9s} {first:7.2f}   {partner:9s} {second:7.2f}   {diff:6.3f}   {', '.join(marks)}")
     return lines
 
 

@@ -20,7 +20,8 @@ class TestWiring(unittest.TestCase):
     def test_sums(self):
         totals = core_wiring.wiring(CASES / "core_wiring_full.spice")
         expected = {"in": 1.25, "vthr": 1.5, "o1n": 13.0, "o1p": 16.0, "i2n": 2.5, "i2p": 2.45,
-                    "o2p": 4.0, "o2n": 4.0, "lp": 2.1, "ln": 2.6}
+                    "o2p": 4.0, "o2n": 4.0, "lp": 2.1, "ln": 2.6, "xlatch_xn": 3.0, "xlatch_xp": 3.05,
+                    "dn": 2.5, "dp": 1.0}
         for net, value in expected.items():
             self.assertAlmostEqual(totals[net], value, places=9, msg=net)
 
@@ -35,6 +36,14 @@ class TestWiring(unittest.TestCase):
         self.assertIn("3 fF met", row["i2n"])
         self.assertIn("pair met", row["i2n"])
         self.assertIn("pair met", row["o2p"])
+
+    def test_latch_pairs_without_budget(self):
+        # The latch's inner nodes are judged on their balance alone.
+        lines = core_wiring.report(core_wiring.wiring(CASES / "core_wiring_full.spice"))
+        row = {line.split()[0]: line for line in lines[1:]}
+        self.assertEqual(row["xlatch_xn"].split()[-2:], ["pair", "met"])
+        self.assertEqual(row["dn"].split()[-2:], ["pair", "OVER"])
+        self.assertNotIn("fF", row["dn"].split("   ")[-1])
 
     def test_missing_net_fails(self):
         totals = core_wiring.wiring(CASES / "core_wiring_no_ln.spice")

@@ -16,4 +16,9 @@ Cw10 o2n vdd 4.0e-15
 Cw11 lp ln 1.0e-16
 Cw12 lp clk 2.0e-15
 Cw13 ln vss 2.5e-15
+Cw14 xlatch_xn xlatch_xp 1.0e-15
+Cw15 xlatch_xn vss 2.0e-15
+Cw16 xlatch_xp clk 2.05e-15
+Cw17 dn dp 1.0e-15
+Cw18 dn vdd 1.5e-15
 .ends garpix_core
