@@ -579,8 +579,11 @@ class Core:
         # widths
         self.w1, self.l1 = sizes["xcc1n"][:2]
         self.w2, self.l2 = sizes["xcc2p"][:2]
+        w, l, ng = sizes["xstage1.xbldn"]
+        self.row = self.kit.activ("pmos", w / ng, l, 1).width()
         self.block = CAP_GAP + max(self.w1, self.w2) + 1.3
-        self.A = snap(EDGE + self.block + 7.44 + 0.6)
+        self.A = snap(EDGE + self.block + self.row + 2.7 + 0.6)
+        self.tail_rows = {k: self.tail(half_size(sizes, f"xstage{k}.xtail")) for k in "12"}
         self.pairs = {"1": half_size(sizes, "xstage1.xinp"), "2": half_size(sizes, "xstage2.xinn"),
                       "3": half_size(sizes, "xlatch.xinp")}
 
@@ -594,7 +597,7 @@ class Core:
         self.tail2 = self.y1 + EXIT + 4.4
         self.c2 = self.q2 + self.column_height("2") + 1.2
         self.e2 = self.c2 + 3.2
-        self.y2b = max(self.e2 + 3.6, self.tail2 + 2 * sizes["xstage2.xtail"][1] + 0.6 + 1.7)
+        self.y2b = max(self.e2 + 3.6, self.tail2 + self.tail_rows["2"][2] + 1.7)
         self.y2 = self.y2b + self.l2
         self.q3 = self.y2 + EXIT - self.lower_gate("3")
         self.t3 = self.q3 + self.column_height("3") + 0.5
@@ -602,9 +605,16 @@ class Core:
         self.yp = self.yl + P_ROW
         self.lane = {name: self.yl + 2.15 + 0.65 * k for k, name in enumerate(LANES)}
         self.rail = self.yl - 1.75
+        self.buses = {"bottom": lambda k: -0.45 - 0.55 * k, "top": lambda k: self.yp + 3.95 + 0.55 * k}
 
     def X(self, u):
         return self.A - u
+
+    def tail(self, size):
+        """Half a tail in rows of two fingers: its finger, the row width and the height of the rows."""
+        w, l, ng = size
+        rows = -(-ng // 2)
+        return w / ng, self.kit.activ("nmos", 2 * w / ng, l, 2).width(), rows * l + (rows - 1) * 0.6
 
     def lower_gate(self, k):
         """Height of the lower gate above the bottom of column k."""
@@ -650,7 +660,8 @@ class Core:
 
         # stage 1
         w, l, ng = half_size(sizes, "xstage1.xtail")
-        anchors["tail1"] = stack(kit, left, "nmos", w / ng, l, ng, 2, X(TAIL_U) - 9.06, self.q1, l + 0.6, head="top")
+        finger, width, _ = self.tail_rows["1"]
+        anchors["tail1"] = stack(kit, left, "nmos", finger, l, ng, 2, X(TAIL_U) - width, self.q1, l + 0.6, head="top")
         anchors["sub0"] = tap(kit, left, "ptap1", self.A - 1.3, 0.3, 0.1)
         anchors["cln1"] = fet(kit, left, "nmos", *sizes["xcln1"], X(1.72), self.c1 + 0.45, "R0", "r", taps={"s": 0.45})
         anchors["eq1"] = mos(kit, middle, "nmos", *sizes["xeq1"], self.A, self.e1, "R0", "c", axis=1.5)
@@ -658,9 +669,10 @@ class Core:
 
         # stage 2
         w, l, ng = half_size(sizes, "xstage2.xtail")
-        anchors["tail2"] = stack(kit, left, "nmos", w / ng, l, ng, 2, X(TAIL_U) - 9.06, self.tail2, l + 0.6,
+        finger, width, height = self.tail_rows["2"]
+        anchors["tail2"] = stack(kit, left, "nmos", finger, l, ng, 2, X(TAIL_U) - width, self.tail2, l + 0.6,
                                  head="bottom")
-        anchors["sub2"] = tap(kit, left, "ptap1", 9.06, X(TAIL_U) - 9.06, self.tail2 + 2 * l + 0.6 + 0.5)
+        anchors["sub2"] = tap(kit, left, "ptap1", width, X(TAIL_U) - width, self.tail2 + height + 0.5)
         anchors["cln2"] = fet(kit, left, "nmos", *sizes["xclp2"], X(1.72), self.c2 + 0.45, "R0", "r", taps={"s": 0.45})
         anchors["eq2"] = mos(kit, middle, "nmos", *sizes["xeq2"], self.A, self.e2, "R0", "c", axis=1.5)
         anchors["cc2"] = cap(kit, left, self.w2, self.l2, X(CAP_GAP), self.y2b, "MY", "r", side=self.l2 / 2)
@@ -668,8 +680,9 @@ class Core:
         # offset storage switches, beside the top plate exits
         for k, (n, p), y in (("1", ("xs1nn", "xs1np"), self.y1), ("2", ("xs2pn", "xs2pp"), self.y2)):
             # The sources leave upwards, away from the drains on the storage line.
-            anchors["sn" + k] = fet(kit, left, "nmos", *sizes[n], X(5.9), y + EXIT + 0.35, "R0", "r", taps={"d": 0.35, "s": -0.7})
-            anchors["sp" + k] = fet(kit, left, "pmos", *sizes[p], X(7.35), y + EXIT + 0.35, "R0", "r", taps={"d": 0.35, "s": -0.7})
+            taps = {"d": 0.35, "s": -0.7}
+            anchors["sn" + k] = fet(kit, left, "nmos", *sizes[n], X(5.9), y + EXIT + 0.35, "R0", "r", taps=taps)
+            anchors["sp" + k] = fet(kit, left, "pmos", *sizes[p], X(7.35), y + EXIT + 0.35, "R0", "r", taps=taps)
             anchors["nw" + k] = tap(kit, left, "ntap1", 1.0, X(9.6), y + EXIT + 0.35)
             left.box("nwell", X(9.9), y + EXIT + 0.04, X(7.04), y + EXIT + 1.66)
 
@@ -679,15 +692,15 @@ class Core:
             w, l, ng = sizes[bleeder]
             roof = yt - 0.9
             y0 = roof - 0.3 - (ng - 1) * BLEED_PITCH
-            anchors["bld" + k] = stack(kit, left, "pmos", w / ng, l, ng, 1, X(self.block + 4.74), y0, BLEED_PITCH,
-                                       head="bottom")
+            outer = self.block + self.row
+            anchors["bld" + k] = stack(kit, left, "pmos", w / ng, l, ng, 1, X(outer), y0, BLEED_PITCH, head="bottom")
             lw, ll, lng = sizes[load]
             bottom = roof + 0.6 - ll - 0.53
-            anchors["ld" + k] = mos(kit, left, "pmos", lw, ll, lng, X(self.block + 6.74), bottom, "R90", "r")
-            anchors["nt" + k] = tap(kit, left, "ntap1", 6.0, X(self.block + 6.3), y0 - 1.9)
-            left.box("nwell", X(self.block + 6.74) - 0.31, y0 - 2.21, X(self.block) + 0.31, y0 - 0.59)
-            left.box("nwell", X(self.block + 4.74) - 0.31, y0 - 2.21, X(self.block) + 0.31, roof + 0.31)
-            left.box("nwell", X(self.block + 6.74) - 1.01, bottom - 0.31, X(self.block + 6.74) + 0.31, roof + 0.31)
+            anchors["ld" + k] = mos(kit, left, "pmos", lw, ll, lng, X(outer + 2.0), bottom, "R90", "r")
+            anchors["nt" + k] = tap(kit, left, "ntap1", outer + 1.26 - self.block, X(outer + 1.56), y0 - 1.9)
+            left.box("nwell", X(outer + 2.0) - 0.31, y0 - 2.21, X(self.block) + 0.31, y0 - 0.59)
+            left.box("nwell", X(outer) - 0.31, y0 - 2.21, X(self.block) + 0.31, roof + 0.31)
+            left.box("nwell", X(outer + 2.0) - 1.01, bottom - 0.31, X(outer + 2.0) + 0.31, roof + 0.31)
 
         # latch
         for name, device, u, row, part in LATCH:
@@ -701,7 +714,6 @@ class Core:
         anchors["sub4"] = tap(kit, left, "ptap1", 1.0, X(16.1), self.yl - 1.95)
         anchors["nt3"] = tap(kit, left, "ntap1", self.A - 1.8, 0.6, self.yp + 2.2)
         left.box("nwell", 0.0, self.yp - 1.7, self.A, self.yp + 3.5)
-        self.buses = {"bottom": lambda k: -0.45 - 0.55 * k, "top": lambda k: self.yp + 3.95 + 0.55 * k}
 
     # --------------------------------------------------------------------------
     # Wiring of the half
@@ -725,7 +737,7 @@ class Core:
         return [("m2", (x0, self.lane[net]), (x1, self.lane[net]))]
 
     def half_nets(self):
-        A, X, ref, lane, rail = self.A, self.X, self.board.ref, self.lane, self.rail
+        A, ref, lane, rail = self.A, self.board.ref, self.lane, self.rail
         nets, feeds, self.tails = {}, {}, {}
 
         # pair columns: gates to the swap at the axis, sources joined outside, dummies tied
@@ -737,12 +749,12 @@ class Core:
             nets[q + "gates"] = [("m2", q + "lb/g", (A - NEAR, q + "lb/g")), ("m2", q + "lt/g", (A - FAR, q + "lt/g"))]
             # The sources of the two halves meet at the axis below the column, above it, or at the latch tail.
             bridge = {"1": self.q1 - 0.4, "2": self.c2 - 0.7, "3": self.t3}[k]
-            nets[q + "tail"] = [("m2", (tail, min(ys[0], bridge)), (tail, max(ys[-1], bridge))), ("m2", (tail, bridge), (A, bridge)),
-                                *[("via", "m1", "m2", s) for s in sources]]
+            nets[q + "tail"] = [("m2", (tail, min(ys[0], bridge)), (tail, max(ys[-1], bridge))),
+                                ("m2", (tail, bridge), (A, bridge)), *[("via", "m1", "m2", s) for s in sources]]
             nets[q + "dummies"] = [("m3", q + "db/b", q + "dt/b")]
 
         # stage 1
-        x_lower, x_upper, x_dummy, x_tail = (self.outer("1", d) for d in ("lower", "upper", "dummy", "tail"))
+        x_lower, x_upper, x_tail = (self.outer("1", d) for d in ("lower", "upper", "tail"))
         c1, c2 = self.c1, self.c1 + 2.2
         y_tail = self.tails["1"] = (self.board.point("q1lb/s0")[1] + self.board.point("q1lt/s1")[1]) / 2
         nets["tail1"] = [("m2", (x_tail, y_tail), ("tail1/d0", y_tail)), ("via", "m1", "m2", ("tail1/d0", y_tail))]
@@ -755,7 +767,7 @@ class Core:
                        ("via", "m2", "m3", (x_upper, c1)), ("via", "m1", "m2", "cln1/s0")]
 
         # stage 2
-        x_lower, x_upper, x_dummy, x_tail = (self.outer("2", d) for d in ("lower", "upper", "dummy", "tail"))
+        x_lower, x_upper, x_tail = (self.outer("2", d) for d in ("lower", "upper", "tail"))
         c1, c2 = self.c2, self.c2 + 2.2
         y_tail = self.tails["2"] = self.c2 - 0.7
         nets["tail2"] = [("m2", (x_tail, y_tail), ("tail2/d0", y_tail)), ("via", "m1", "m2", ("tail2/d0", y_tail))]
@@ -769,7 +781,8 @@ class Core:
 
         # storage nodes: switch drains, top plate exit and a Metal4 riser to the lower gate
         for k, cap_name, q in (("1", "cc1", "q2"), ("2", "cc2", "q3")):
-            nets["store" + k] = [("m2", f"sp{k}/d0", f"sn{k}/d0", cap_name + "/plus"), ("via", "m1", "m2", f"sn{k}/d0"),
+            nets["store" + k] = [("m2", f"sp{k}/d0", f"sn{k}/d0", cap_name + "/plus"),
+                                 ("via", "m1", "m2", f"sn{k}/d0"),
                                  ("m4", cap_name + "/plus", (q + "lb/g", cap_name + "/plus"), q + "lb/g")]
 
         # switch sources and gates
@@ -782,7 +795,7 @@ class Core:
             feeds[on], feeds[off] = [("m2", y + EXIT + 3.3)], [("m2", y + EXIT + 2.7)]
 
         # latch input pair
-        x_lower, x_upper, x_dummy, x_tail = (self.outer("3", d) for d in ("lower", "upper", "dummy", "tail"))
+        x_lower, x_upper = self.outer("3", "lower"), self.outer("3", "upper")
         rise = self.t3 + 0.6
         nets["xn"] = [("m3", "q3lt/d0", (x_upper, rise)), ("via", "m3", "m4", (x_upper, rise)),
                       ("m4", (x_upper, rise), (x_upper, lane["xn"])), ("via", "m2", "m4", (x_upper, lane["xn"])),
@@ -800,42 +813,44 @@ class Core:
                       *self.gate("isn", "dn"), *self.gate("isp", "dn")]
         nets["dp"] = [*self.track("dp", self.column_x("xcn"), A - 1.15), *self.gate("xcn", "dp"), *self.gate("lpn", "dp")]
         nets["dnb"] = [*self.track("dnb", self.column_x("sbn"), ref("isn/d")[1]),
-                       *self.stub("isn/d", "dnb"), *self.stub("isp/d", "dnb"), *self.gate("sbn", "dnb"), *self.gate("sbp", "dnb")]
+                       *self.stub("isn/d", "dnb"), *self.stub("isp/d", "dnb"),
+                       *self.gate("sbn", "dnb"), *self.gate("sbp", "dnb")]
         nets["setb"] = [*self.track("setb", self.column_x("stn"), ref("sbn/d")[1]),
-                        *self.stub("sbn/d", "setb"), *self.stub("sbp/d", "setb"), *self.gate("stn", "setb"), *self.gate("stp", "setb")]
+                        *self.stub("sbn/d", "setb"), *self.stub("sbp/d", "setb"),
+                        *self.gate("stn", "setb"), *self.gate("stp", "setb")]
         # This lane is qc, on to the buffer; its mirror gives qt the same length.
         nets["qt"] = [*self.track("qt", self.column_x("bfn"), A - 0.45),
                       *self.stub("stn/d", "qt"), *self.stub("stp/d", "qt"), *self.stub("sfp/d", "qt")]
         nets["qc"] = [*self.track("qc", self.column_x("sfn"), A - 1.15), *self.gate("sfn", "qc"), *self.gate("sfp", "qc")]
-        nets["sn"] = [*self.track("sn", ref("sfn/d")[1], ref("stn/s")[1]), *self.stub("stn/s", "sn"), *self.stub("sfn/d", "sn")]
+        nets["sn"] = [*self.track("sn", ref("sfn/d")[1], ref("stn/s")[1]),
+                      *self.stub("stn/s", "sn"), *self.stub("sfn/d", "sn")]
         nets["clk"] = [*self.track("clk", self.column_x("pxn"), A), *self.gate("pdn", "clk"), *self.gate("pxn", "clk")]
 
         # tails, bleeders and loads; the stage-2 dummies are tied to a source column of their tail
         sub0 = self.board.point("sub0/t")[1]
         y_tie = max(self.board.point("q2dt/b")[1], self.tail2 + 0.5)
-        nets["vss"] = [("m3", "q1db/b", (self.outer("1", "dummy"), sub0)), ("via", "m1", "m3", (self.outer("1", "dummy"), sub0)),
-                       ("m3", "q2dt/b", (self.outer("2", "dummy"), y_tie)),
-                       ("m2", (self.outer("2", "dummy"), y_tie), ("tail2/s1", y_tie)),
-                       ("via", "m2", "m3", (self.outer("2", "dummy"), y_tie)), ("via", "m1", "m2", ("tail2/s1", y_tie)),
-                       ("m3", "q3dt/b", (self.outer("3", "dummy"), rail)), ("via", "m2", "m3", (self.outer("3", "dummy"), rail)),
-                       ("m3:0.7", (self.outer("3", "lower") - 0.2, "q3lb/g"), (self.outer("3", "dummy"), "q3lb/g"))]
+        dummy = {k: self.outer(k, "dummy") for k in "123"}
+        nets["vss"] = [("m3", "q1db/b", (dummy["1"], sub0)), ("via", "m1", "m3", (dummy["1"], sub0)),
+                       ("m3", "q2dt/b", (dummy["2"], y_tie)), ("m2", (dummy["2"], y_tie), ("tail2/s1", y_tie)),
+                       ("via", "m2", "m3", (dummy["2"], y_tie)), ("via", "m1", "m2", ("tail2/s1", y_tie)),
+                       ("m3", "q3dt/b", (dummy["3"], rail)), ("via", "m2", "m3", (dummy["3"], rail)),
+                       ("m3:0.7", (self.outer("3", "lower") - 0.2, "q3lb/g"), (dummy["3"], "q3lb/g"))]
         for column in ("s0", "s1"):
             nets["vss"] += [("m1:0.16", "tail1/" + column, ("tail1/" + column, sub0)),
                             ("m1:0.16", "tail2/" + column, ("tail2/" + column, "sub2/t"))]
         nets["vbn"] = [("m2", "tail1/g", (TRUNK["vbn"], "tail1/g")), ("m2", "tail2/g", (TRUNK["vbn"], "tail2/g"))]
         feeds["vbn"] = [("m2", self.board.point("tail1/g")[1]), ("m2", self.board.point("tail2/g")[1])]
         nets["vbp"], feeds["vbp"] = [], []
-        nets["vdd"] = []
-        feeds["vdd"] = [("m1", self.board.point("nt3/t")[1])]
+        nets["vdd"], feeds["vdd"] = [], [("m1", self.board.point("nt3/t")[1])]
         for k in "12":
+            # the stage output on the side tab of its plate, the bleeder drains and the diode load
             ld, bld, cap_name, nt = "ld" + k, "bld" + k, "cc" + k, "nt" + k
-            d_x, d_y = self.board.point(ld + "/d")
-            g_x, g_y = self.board.point(ld + "/g")
-            nets["o" + k] = [("m4", cap_name + "/side", (bld + "/d0", cap_name + "/side")),
-                             ("via", "m1", "m4", (bld + "/d0", cap_name + "/side")),
-                             ("m2", ld + "/d", (bld + "/d0", d_y)), ("m1:0.16", bld + "/d0", (bld + "/d0", d_y)),
-                             ("via", "m1", "m2", (bld + "/d0", d_y)),
-                             ("m1", ld + "/g", (ld + "/g", ld + "/d"), ld + "/d")]
+            d_y = self.board.point(ld + "/d")[1]
+            nets["load" + k] = [("m4", cap_name + "/side", (bld + "/d0", cap_name + "/side")),
+                                ("via", "m1", "m4", (bld + "/d0", cap_name + "/side")),
+                                ("m2", ld + "/d", (bld + "/d0", d_y)), ("m1:0.16", bld + "/d0", (bld + "/d0", d_y)),
+                                ("via", "m1", "m2", (bld + "/d0", d_y)),
+                                ("m1", ld + "/g", (ld + "/g", ld + "/d"), ld + "/d")]
             nets["vbp"] += [("m2", bld + "/g", (TRUNK["vbp"], bld + "/g"))]
             feeds["vbp"] += [("m2", self.board.point(bld + "/g")[1])]
             nets["vdd"] += [("m2", nt + "/t", (TRUNK["vdd"], nt + "/t")),
@@ -849,12 +864,12 @@ class Core:
                         ("via", "m1", "m2", ("sub4/t", rail)),
                         ("m2", "ltail/s:l", (A - 1.0, "ltail/s")), ("m3", (A - 1.0, "ltail/s"), (A - 1.0, rail)),
                         ("via", "m2", "m3", (A - 1.0, "ltail/s")), ("via", "m2", "m3", (A - 1.0, rail)),
-                        *[item for name in ("isn", "sbn", "sfn")
-                          for item in (("m3", name + "/s", (name + "/s", rail)), ("via", "m2", "m3", (name + "/s", rail)))],
+                        *[item for name in ("isn", "sbn", "sfn") for item in
+                          (("m3", name + "/s", (name + "/s", rail)), ("via", "m2", "m3", (name + "/s", rail)))],
                         ("m1", "sub0/t:r", (A, "sub0/t"))]
         nets["vdd"] += [("m1", "nt3/t:r", (A, "nt3/t")),
-                        *[item for name in ("lpn", "isp", "sbp", "stp", "sfp", "pdn", "pxn")
-                          for item in (("m3", name + "/s", (name + "/s", "nt3/t")), ("via", "m1", "m3", (name + "/s", "nt3/t")))]]
+                        *[item for name in ("lpn", "isp", "sbp", "stp", "sfp", "pdn", "pxn") for item in
+                          (("m3", name + "/s", (name + "/s", "nt3/t")), ("via", "m1", "m3", (name + "/s", "nt3/t")))]]
         nets["eqa"] = [("m5", (A, "eq1/g"), (TRUNK["eqa"], "eq1/g")), ("via", "m1", "m5", (A, "eq1/g")),
                        ("m5", (A, "eq2/g"), (TRUNK["eqa"], "eq2/g")), ("via", "m1", "m5", (A, "eq2/g"))]
         feeds["eqa"] = [("m5", self.board.point("eq1/g")[1]), ("m5", self.board.point("eq2/g")[1])]
@@ -866,7 +881,7 @@ class Core:
             if side:
                 y_bus = self.buses[side](bus)
                 ys.append(y_bus)
-                nets[net] += [("m2" if layer == "m2" else layer, (x, y_bus), (A, y_bus)), ("via", "m3", layer, (x, y_bus))]
+                nets[net] += [(layer, (x, y_bus), (A, y_bus)), ("via", "m3", layer, (x, y_bus))]
             # eqa runs on Metal5 from end to end, over the other feeders.
             trunk = "m5" if net == "eqa" else "m3"
             nets[net] += [(trunk, (x, min(ys)), (x, max(ys))),
