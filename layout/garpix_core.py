@@ -519,20 +519,23 @@ DEPTH       = {"upper": 0.45, "tail": 1.05, "lower": 1.7, "dummy": 2.35}
 EDGE        = 5.1     # left edge to the nearest device
 
 # Lines along the outer edge, by their distance from it, and the bus under or
-# over the core on which each crosses to the other half
+# over the core on which each crosses to the other half. The switch phases
+# keep a free track from the bias lines, because a 1 V edge through a few fF
+# kicks vbp and vbn by millivolts at every release. Under the core, bus 1 on
+# Metal4 is a grounded shield between the vbp and oos1a buses.
 TRUNKS = {
     # net      x      side      bus  layer
     "vss":   (0.6,   None,     0,   None),
     "vdd":   (1.15,  None,     0,   None),
     "vbn":   (1.7,   "bottom", 0,   "m2"),
     "vbp":   (2.25,  "bottom", 0,   "m4"),
-    "eqa":   (2.8,   None,     0,   None),
-    "vcm":   (3.35,  "bottom", 1,   "m2"),
-    "vcml":  (3.35,  "top",    0,   "m2"),
-    "oos1a": (3.9,   "bottom", 1,   "m4"),
-    "oos2a": (3.9,   "top",    0,   "m4"),
-    "oos1b": (4.45,  "bottom", 2,   "m2"),
-    "oos2b": (4.45,  "top",    1,   "m2"),
+    "vcm":   (2.8,   "bottom", 1,   "m2"),
+    "vcml":  (2.8,   "top",    0,   "m2"),
+    "eqa":   (3.35,  None,     0,   None),
+    "oos1a": (3.9,   "bottom", 3,   "m4"),
+    "oos2a": (3.9,   "top",    2,   "m4"),
+    "oos1b": (4.45,  "bottom", 3,   "m2"),
+    "oos2b": (4.45,  "top",    2,   "m2"),
 }
 TRUNK = {net: x for net, (x, side, bus, layer) in TRUNKS.items()}
 BLEED_PITCH = 0.8
@@ -594,10 +597,10 @@ class Core:
         self.y1b = self.e1 + 3.6
         self.y1 = self.y1b + self.l1
         self.q2 = self.y1 + EXIT - self.lower_gate("2")
-        self.tail2 = self.y1 + EXIT + 4.4
+        self.tail2 = self.y1 + EXIT + 5.0
         self.c2 = self.q2 + self.column_height("2") + 1.2
         self.e2 = self.c2 + 3.2
-        self.y2b = max(self.e2 + 3.6, self.tail2 + self.tail_rows["2"][2] + 1.7)
+        self.y2b = max(self.e2 + 3.6, self.tail2 + self.tail_rows["2"][2] + 2.5)
         self.y2 = self.y2b + self.l2
         self.q3 = self.y2 + EXIT - self.lower_gate("3")
         self.t3 = self.q3 + self.column_height("3") + 0.5
@@ -671,8 +674,8 @@ class Core:
         w, l, ng = half_size(sizes, "xstage2.xtail")
         finger, width, height = self.tail_rows["2"]
         anchors["tail2"] = stack(kit, left, "nmos", finger, l, ng, 2, X(TAIL_U) - width, self.tail2, l + 0.6,
-                                 head="bottom")
-        anchors["sub2"] = tap(kit, left, "ptap1", width, X(TAIL_U) - width, self.tail2 + height + 0.5)
+                                 head="top")
+        anchors["sub2"] = tap(kit, left, "ptap1", width, X(TAIL_U) - width, self.tail2 + height + 1.3)
         anchors["cln2"] = fet(kit, left, "nmos", *sizes["xclp2"], X(1.72), self.c2 + 0.45, "R0", "r", taps={"s": 0.45})
         anchors["eq2"] = mos(kit, middle, "nmos", *sizes["xeq2"], self.A, self.e2, "R0", "c", axis=1.5)
         anchors["cc2"] = cap(kit, left, self.w2, self.l2, X(CAP_GAP), self.y2b, "MY", "r", side=self.l2 / 2)
@@ -838,8 +841,13 @@ class Core:
         for column in ("s0", "s1"):
             nets["vss"] += [("m1:0.16", "tail1/" + column, ("tail1/" + column, sub0)),
                             ("m1:0.16", "tail2/" + column, ("tail2/" + column, "sub2/t"))]
-        nets["vbn"] = [("m2", "tail1/g", (TRUNK["vbn"], "tail1/g")), ("m2", "tail2/g", (TRUNK["vbn"], "tail2/g"))]
-        feeds["vbn"] = [("m2", self.board.point("tail1/g")[1]), ("m2", self.board.point("tail2/g")[1])]
+        # The stage-2 tail takes its gate from the top and sits 0.6 um higher
+        # than it needs to, so that vbn keeps clear of the oos1 gate feeds under
+        # it: oos1a is the nearer, and what it couples more than oos1b kicks vbn
+        # at the oos1 release.
+        nets["vbn"] = [("m2", "tail1/g", (TRUNK["vbn"], "tail1/g")),
+                       ("m4", "tail2/g", (TRUNK["vbn"], "tail2/g")), ("via", "m1", "m4", "tail2/g")]
+        feeds["vbn"] = [("m2", self.board.point("tail1/g")[1]), ("m4", self.board.point("tail2/g")[1])]
         nets["vbp"], feeds["vbp"] = [], []
         nets["vdd"], feeds["vdd"] = [], [("m1", self.board.point("nt3/t")[1])]
         for k in "12":
@@ -858,7 +866,11 @@ class Core:
                             ("m1:0.16", bld + "/s0", (bld + "/s0", nt + "/t")),
                             ("m2", "nw" + k + "/t", (TRUNK["vdd"], "nw" + k + "/t"))]
             feeds["vdd"] += [("m2", self.board.point(nt + "/t")[1]), ("m2", self.board.point("nw" + k + "/t")[1])]
-        feeds["vss"] = [("m1", sub0), ("m4", self.board.point("sub2/t")[1]), ("m2", rail)]
+        # A grounded Metal4 line under the core parts the vbp bus from the oos1a
+        # bus on the same metal.
+        y_shield = self.buses["bottom"](1)
+        feeds["vss"] = [("m1", sub0), ("m4", self.board.point("sub2/t")[1]), ("m2", rail), ("m4", y_shield)]
+        nets["vss"] += [("m4", (TRUNK["vss"], y_shield), (A, y_shield))]
         nets["vss"] += [("m4", "sub2/t", (TRUNK["vss"], "sub2/t")),
                         ("m2", (TRUNK["vss"], rail), (A - 1.0, rail)),
                         ("via", "m1", "m2", ("sub4/t", rail)),
