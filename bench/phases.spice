@@ -9,7 +9,7 @@
 .param strobe_width  = 200n
 .param strobe_period = 10u
 
-vrst_s    rst_s    0 pulse({vdd} 0 200n 2n 2n {10u - 200n - 4n} 10u)
+vrst_s    rst_s    0 pulse({vdd} 0 100n 2n 2n {10u - 100n - 4n} 10u)
 veq_s     eq_s     0 pulse({vdd} 0 100n 2n 2n {10u - 100n - 4n} 10u)
 voos1_s   oos1_s   0 pulse({vdd} 0 600n 2n 2n {10u - 600n - 4n} 10u)
 voos2_s   oos2_s   0 pulse({vdd} 0 1u   2n 2n {9u - 4n} 10u)

@@ -11,7 +11,7 @@
 .param tc            = 10u
 .param tick          = 100n
 .param tick_eq       = 100n
-.param tick_rst      = 200n
+.param tick_rst      = 100n
 .param tick_oos1     = 600n
 .param tick_oos2     = 1u
 .param release_eq    = {tick_eq}

@@ -40,7 +40,7 @@ module garpix_seq #(
 
   localparam int unsigned CYCLE_TICKS   = 100;
   localparam int unsigned EQ_FALL       = 1;
-  localparam int unsigned RST_FALL      = 2;
+  localparam int unsigned RST_FALL      = 1;
   localparam int unsigned OOS1_FALL     = 6;
   localparam int unsigned OOS2_FALL     = 10;
   localparam int unsigned THR_RISE      = 11;

@@ -22,7 +22,7 @@ GAIN_POINTS   = [(1.08, 0.0), (1.32, 0.0), (1.08, 70.0), (1.32, 70.0)]
 SAMPLE_TIME_S = 8.8e-6
 CYCLE_S       = 10e-6
 SETTLE_SPAN_S = 1.2e-6
-PHASE_TICKS_S = [("eq", 100e-9), ("rst", 200e-9), ("oos1", 600e-9), ("oos2", 1e-6), ("thr", 1.1e-6)]
+PHASE_TICKS_S = [("eq", 100e-9), ("rst", 100e-9), ("oos1", 600e-9), ("oos2", 1e-6), ("thr", 1.1e-6)]
 SETTLE_NODES  = ["o1p", "o1n", "o2p", "o2n", "lp", "ln"]
 MODEL_COMMAND = "make model-curve"
 

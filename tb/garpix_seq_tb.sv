@@ -14,7 +14,7 @@ module garpix_seq_tb;
 
   localparam int CYCLE_TICKS    = 100;
   localparam int EQ_FALL_TICK   = 1;
-  localparam int RST_FALL_TICK  = 2;
+  localparam int RST_FALL_TICK  = 1;
   localparam int OOS1_FALL_TICK = 6;
   localparam int OOS2_FALL_TICK = 10;
   localparam int THR_RISE_TICK  = 11;
