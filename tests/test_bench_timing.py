@@ -64,7 +64,8 @@ SLOPE = re.compile(r"^set probe_slope_value = (\S+)$", re.MULTILINE)
 # Settle stand-ins
 # ------------------------------------------------------------------------------
 # The input and stage-1 outputs of settle_core.spice are integrated here from
-# the cycle start, after a hit and after an empty cycle, with exact exponential
+# the cycle start, after a hit and after an empty cycle, at the deck's own rst
+# release where it sets one, with exact exponential
 # steps of 50 ps. Stage 2 has a gain of zero until its input is released, so
 # its outputs only recover from the eq tick. In the long phases every node of
 # these decks settles to its level (the input to vreset), and to ground in the
@@ -95,6 +96,7 @@ def integrate(deck, hit):
     vdd = p["vdd"]
     outputs = stand_in_outputs(p)
     clamp = lambda value: max(0.0, min(vdd, value))
+    release_rst = p.get("tick_rst", RELEASE_RST_S)
     vin = VRESET + (FULL_SCALE_E * QE / p["cin"] if hit else 0.0)
     state = {name: clamp(level + gain * (vin - VRESET))
              for name, (level, gain, _, _) in outputs.items()}
@@ -106,7 +108,7 @@ def integrate(deck, hit):
             for name in outputs:
                 traces[name].append(state[name])
         time = (index + 0.5) * MODEL_STEP_S
-        rate = phase_level(time, RELEASE_RST_S, vdd) / vdd / p["input_tau"]
+        rate = phase_level(time, release_rst, vdd) / vdd / p["input_tau"]
         vin = VRESET + (vin - VRESET) * math.exp(-rate * MODEL_STEP_S)
         eq = phase_level(time, RELEASE_EQ_S, vdd)
         for name, (level, gain, tau, eq_on) in outputs.items():

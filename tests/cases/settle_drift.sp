@@ -24,6 +24,9 @@
 .param cinj      = 1e-21
 
 .include settle_fixture.spice
+
+* The same releases as settle_memory.sp, which this case is compared with.
+.param tick_rst = 200n
 .include settle_core.spice
 
 * probe slope that cin_prelude.spice leaves in the real bench

@@ -28,6 +28,11 @@
 .param cinj      = 1e-21
 
 .include settle_fixture.spice
+
+* The hit can outlast the recovery from the eq tick only while the reset still
+* pulls the input, so this case opens the reset one tick after eq, as the
+* sequencer once did, and the bench reads the releases from the deck.
+.param tick_rst = 200n
 .include settle_core.spice
 
 * probe slope that cin_prelude.spice leaves in the real bench

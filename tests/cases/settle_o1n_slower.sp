@@ -3,7 +3,9 @@
 
 .param vdd       = 1.2
 .param cin       = 80f
-.param input_tau = 20n
+* The reset pulls the hit off the input within its single tick (10 ns against
+* 100 ns), so the input settles before either output.
+.param input_tau = 10n
 .param drift     = 0
 .param sensor_on = 1
 
