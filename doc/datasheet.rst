@@ -24,7 +24,7 @@ gives a gain near 9 with the load VSG near 0.7 V. The bleeders are biased from
 a replica of one tail unit whose drain is held at the stage-1 tail level, so
 they track the real tail current at every corner. Offsets are removed by
 output-offset storage. During reset each stage's output offset is stored on
-series capacitors (Cc1 of 250 fF, Cc2 of 150 fF), and the input reset opens
+series capacitors (Cc1 of 140 fF, Cc2 of 120 fF), and the input reset opens
 before the storage switches, so its kTC noise and charge injection are stored
 and cancelled. The threshold is then applied as a voltage step on the stage-1
 reference input. Clamp diodes between the outputs of each stage keep a large
@@ -45,20 +45,21 @@ circuit/.
      - input reset NMOS (0.15/0.13 um), test capacitor Ct of 2.17 fF
      - 0
    * - preamp_stage
-     - NMOS pair of 0.6/0.8 um fingers, 0.7/14 um diode loads, bleeders at
+     - NMOS pair of L = 0.8 um (four 0.6 um fingers a side in stage 1,
+       two 0.9 um fingers in stage 2), 0.7/14 um diode loads, bleeders at
        L = 4 um, tail of 4/4 um units
      - 2.0 uA
    * - latch
      - StrongARM with a 1/1 um input pair, precharge, NAND SR latch, buffer
      - dynamic
    * - garpix_core
-     - both stages, Cc1, Cc2, CL2 of 20 fF, storage and equalizer switches,
-       clamps, latch. The drawn cell.
+     - both stages, Cc1, Cc2, storage and equalizer switches, clamps,
+       latch. The drawn cell.
      - 4.0 uA
    * - garpix_bias
-     - NMOS diode on ibias, replica tail and input finger, PMOS diode for the
-       bleeder gates
-     - 0.5 uA
+     - NMOS diode of four tail units on ibias, replica tail and input
+       finger, PMOS diode for the bleeder gates
+     - 1.25 uA
    * - garpix_drivers
      - local inverters for the true and complement switch phases
      - dynamic
@@ -95,8 +96,9 @@ impedances of 200 ohm to 1 kohm in every testbench.
      - electrode node
    * - ibias
      - analog in
-     - 0.25 uA into the pixel
-     - bias reference current, also the tail gate line
+     - 1 uA into the pixel
+     - bias reference current into four tail units, also the tail gate
+       line
    * - vreset, vcm
      - analog in
      - 0.45 V
@@ -137,9 +139,8 @@ changes on the clock edge that starts its tick, as the table gives.
    * - 0
      - rst, eq, oos1 and oos2 rise, strobe, thr and inj fall
    * - 1
-     - eq falls, both stages leave their outputs restored near balance
-   * - 3
-     - rst falls, the input is released and its kTC and injection appear at
+     - eq falls, both stages leave their outputs restored near balance;
+       rst falls, the input is released and its kTC and injection appear at
        the stage-1 output
    * - 6
      - oos1 falls, A1 times that error and the stage-1 offset are stored on
@@ -203,16 +204,10 @@ process, and the noise row at 70 C.
      - wcs
 
 The table below gives each row at each corner, with the core extracted from
-its layout (E) and from its schematic (S), the bias, drivers, input and
-selectors from their schematics in both. The extracted figures come from
-`make signoff` on 2026-12-21 at commit de4854a, which is the sign-off run. The
-schematic figures come from `signoff sim signoff/garpix.toml spread noise
-gain settle function testmode power model --corner
-tt,ss_cold,ff_hot,ff_hot_low,ss_hot_low --schematic` on 2026-12-22 at commit
-8895068, which simulates every block from its schematic. The schematic core
-carries no wire loads, because they were taken out when it was drawn, so its
-stage-1 pole is higher and its noise and gain both read above the extracted
-core's. Each cell gives E, then S.
+its layout and the bias, drivers, input and selectors from their schematics.
+The figures come from `make signoff` on 2026-12-22 at commit 19e5590, which
+is the sign-off run. The compact core was designed on its schematic with the
+wiring estimated as capacitors, and only the extracted figures are given here.
 
 .. list-table::
    :header-rows: 1
@@ -227,82 +222,86 @@ core's. Each cell gives E, then S.
      - ss_hot_low
    * - Threshold spread at 500 e, sigma of 30 samples (e)
      - at most 80
-     - 34.1, 32.5
-     - 32.6, 34.8
-     - 38.5, 33.6
-     - 52.4, 44.8
-     - 40.5, 43.7
+     - 29.7
+     - 29.6
+     - 32.1
+     - 43.9
+     - 39.0
    * - Input-referred noise at 70 C, estimate (e)
      - at most 70
-     - 48.3, 56.6
-     - 49.8, 58.8
-     - 46.8, 54.5
-     - 50.0, 58.2
-     - 49.8, 58.8
+     - 58.3
+     - 60.7
+     - 55.9
+     - 59.8
+     - 60.7
    * - Gain A12 at the decision, worst of 4 points
      - at least 50
-     - 56.9, 63.6
-     - 59.1, 64.3
-     - 54.2, 62.4
-     - 54.2, 62.4
-     - 59.1, 64.3
+     - 54.8
+     - 55.8
+     - 53.4
+     - 53.4
+     - 55.8
    * - Reset and offset sampling settled to 0.1 % (us)
      - at most 1
-     - 9.8, 9.8
-     - 9.8, 9.8
-     - 9.8, 9.8
-     - 0.998, 9.8
-     - 9.8, 9.8
+     - 0.998
+     - 0.998
+     - 0.998
+     - 0.998
+     - 0.998
+   * - lp - ln at the strobe against the cycle after an empty one, and
+       against the 3 us cycle (e), printed
+     -
+     - 0.97, 3.21
+     - 0.87, 2.47
+     - 0.65, 3.34
+     - 0.25, 1.70
+     - 0.63, 2.67
    * - Function, wrong decisions of 3 cycles
      - 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Test-mode threshold against direct injection (%)
      - at most 10
-     - 0.019, 0.028
-     - 0.001, 0.012
-     - 0.070, 0.117
-     - 0.016, 0.050
-     - 0.027, 0.010
+     - 0.012
+     - 0.006
+     - 0.023
+     - 0.057
+     - 0.011
    * - Pixel power (uW)
      - at most 10 at tt
-     - 5.32, 5.29
-     - not run, 4.30
-     - 7.03, 11.81
-     - 5.46, 5.42
-     - not run, 4.69
+     - 6.23
+     -
+     -
+     -
+     -
    * - Model 50 % point against the transistors (e)
      - at most 15
-     - 1.08, 1.13
-     - 1.10, not measured
-     - 1.36, not measured
-     - 1.12, 1.10
-     - 0.92, 0.97
+     - 1.20
+     - 1.34
+     - 1.57
+     - 1.17
+     - 1.06
 
-The settle row is missed at every corner but ff_hot_low after three recorded
-attempts, and it is listed in signoff/pending with its best figures
-(doc/failures.rst section 1.9). The power row is held at tt only, where the
-two cycles of the power bench draw the same current. The extracted power at
-ff_hot and ff_hot_low comes from `signoff sim signoff/garpix.toml power
---corner ff_hot,ff_hot_low,tt` at commit f181ab6, and the extracted power at
-ss_cold and ss_hot_low was not run. At ff_hot ngspice's operating point fails
-and the first cycle starts from a transient one, drawing 20 uA (extracted) to
-78 uA (schematic) for its first 0.5 us, and the bench's two-cycle average
-holds that start. The second cycle alone draws 4.95 uA (6.54 uW) extracted
-and 4.88 uA (6.44 uW) on the schematic, read from copies of the same run
-decks with the average taken over each cycle. Two of the schematic's model runs (ss_cold
-and ff_hot) stopped with a time step too small just after a strobe
-(doc/failures.rst section 2.18), so their agreement was not measured. Every run on the extracted
-core completed.
+The power row is held at tt only, where the two cycles of the power bench draw
+the same current; it rose from 5.32 uW on the first core with the bias
+reference of four tail units at 1 uA. The project's own rows in
+signoff/garpix.toml give the settling budget at ss_cold and ss_hot_low: the
+stage-1 time constant 86.5 and 89.0 ns against 85 ns, the stage-2 time
+constant 89.3 and 89.7 ns against 57 ns, both missed and listed in
+signoff/pending (doc/failures.rst section 1.16), and the ibias line 71.8 and
+84.8 ns against 140 ns, met; vbp recovers in 112.9 and 128.1 ns, and one oos2
+switch is 46.0 and 24.1 kohm. The secant of the spread row agrees with an
+8-step bisection within 0.94 e on five samples at ff_hot_low.
 
-Of the stretch rows, the spread of 40 e is missed at ff_hot_low and
-ss_hot_low, and the noise of 50 e is missed by 0.01 e at ff_hot_low, on the
-extracted core. `make crossings` at commit 21d92e4 ran the shortest benches
-at five crossings of the ranges (doc/crossings.rst), with A12 of 57.5 to 90.3,
-no wrong decision and a test-mode error of at most 0.05 %.
+Of the stretch rows, the spread of 40 e is missed at ff_hot_low (43.9 e) and
+met at the other corners, and the noise of 50 e is missed at every corner,
+under the 63 e aimed for. `make crossings` at commit 19e5590 ran the shortest
+benches at five crossings of the ranges (doc/crossings.rst), with A12 of 56.1
+to 86.8, no wrong decision, a test-mode error of at most 0.065 % and the
+settle row met at each.
 
 Plots of the gain at the corners, the noise density and the settling after a
 100 ke hit are below. They are drawn by scripts/plot_datasheet.py (`make
@@ -366,8 +365,8 @@ latch-input difference 10 ns before each strobe, and takes its value at the
 threshold charge. The model compares its Q50 with the transistors'
 deterministic threshold at the same corner, from the same secant without
 mismatch, and prints the distance as model.agreement_e. The parameters and
-results of `make signoff` on 2026-12-21 at commit de4854a, on the extracted
-core, are given in the table below.
+results of `make signoff` on 2026-12-22 at commit 19e5590, on the extracted
+compact core, are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -379,93 +378,82 @@ core, are given in the table below.
      - ff_hot
      - ff_hot_low
      - ss_hot_low
-   * - Cq (fF)
-     - 64.91
-     - 65.79
-     - 64.59
-     - 64.78
-     - 65.58
-   * - A1, a1
-     - 9.90, 0.854
-     - 9.72, 0.866
-     - 9.81, 0.842
-     - 8.69, 0.845
-     - 8.62, 0.870
-   * - A2, a2, a2,off
-     - 10.26, 0.842, 0.889
-     - 10.29, 0.857, 0.898
-     - 10.03, 0.825, 0.878
-     - 8.96, 0.825, 0.878
-     - 9.20, 0.857, 0.898
-   * - A12
-     - 73.1
-     - 74.2
-     - 68.3
-     - 54.2
-     - 59.1
-   * - Csig (fF), g (uV/e)
-     - 77.6, 159.3
-     - 78.0, 159.8
-     - 77.2, 150.9
-     - 76.7, 120.6
-     - 76.9, 129.0
+   * - A12 at the corner's own supply and temperature
+     - 70.9
+     - 70.4
+     - 67.7
+     - 53.4
+     - 55.8
+   * - g (uV/e)
+     - 179.9
+     - 175.8
+     - 174.5
+     - 138.1
+     - 140.7
    * - Vres, Vos (mV)
-     - -4.77, -0.61
-     - -4.14, -0.50
-     - -7.55, -0.70
-     - -7.10, -0.74
-     - -3.60, -0.60
+     - -2.45, -0.35
+     - -1.03, -0.37
+     - -5.49, -0.34
+     - -6.56, -0.42
+     - -0.82, -0.41
    * - Q50, model (e)
-     - 526.1
-     - 522.8
-     - 545.4
-     - 552.7
-     - 523.3
+     - 511.7
+     - 503.7
+     - 529.5
+     - 544.5
+     - 502.9
    * - Threshold, transistors (e)
-     - 525.0
-     - 521.7
-     - 544.0
-     - 551.6
-     - 522.4
+     - 510.5
+     - 502.4
+     - 528.0
+     - 543.3
+     - 501.8
    * - Agreement (e), limit 15
-     - 1.08
-     - 1.10
-     - 1.36
-     - 1.12
-     - 0.92
+     - 1.20
+     - 1.34
+     - 1.57
+     - 1.17
+     - 1.06
    * - Noise sigma at the corner (e)
-     - 43.5
-     - 41.9
-     - 46.8
-     - 50.0
-     - 49.8
+     - 52.2
+     - 50.7
+     - 55.8
+     - 59.7
+     - 60.7
    * - Latch offset in place, sigma (mV)
-     - 5.95
-     - 5.96
-     - 5.94
-     - 6.11
-     - 5.94
+     - 5.29
+     - 5.16
+     - 5.57
+     - 5.84
+     - 5.37
    * - Spread, model (e)
-     - 34.0
-     - 32.9
-     - 37.9
-     - 51.5
-     - 40.4
+     - 29.6
+     - 29.3
+     - 31.6
+     - 43.3
+     - 38.7
    * - Spread from Vos alone, from Vres alone (e)
-     - 37.4, 7.7
-     - 37.3, 15.6
-     - 39.4, 5.0
-     - 50.6, 5.4
-     - 46.1, 14.5
+     - 29.4, 2.8
+     - 29.4, 3.3
+     - 31.9, 4.6
+     - 42.3, 5.0
+     - 38.2, 3.2
+   * - Spread, transistors (e)
+     - 29.7
+     - 29.5
+     - 32.4
+     - 43.8
+     - 38.8
 
 The model's noise at each corner is taken at that corner's own temperature, so
 it is below the noise row (at 70 C) at tt and ss_cold. The latch offset in
-place is 5.9 to 6.1 mV, and it sets the spread. The residue spreads by only 5
-to 16 e and runs against the latch offset, so at four corners the spread is
-below that of the latch offset alone. The residue holds the residual injection
-and the input's leakage up to the strobe, and it puts the threshold at the
-500 e setting 22 to 52 e above 500 e, most at the ff corner at 70 C, where the
-leakage is largest (section 8). Note that Cq Vstep is 500 e by construction.
+place is 5.2 to 5.8 mV, and it sets the spread; the residue spreads by only 3
+to 5 e. The residue holds the residual injection and the input's leakage up to
+the strobe, and it puts the threshold at the 500 e setting 2 to 43 e above 500
+e, most at the ff corners at 70 C, where the leakage is largest (section 8).
+Note that Cq Vstep is 500 e by construction. The figures of the records below
+come from the first drawn core, at the commits they name, and were not rerun
+on the compact core.
 
 The records too long for CI are make targets. ngspice's devices are silent in
 transient, so the S-curve on the transistors (`make scurve`) adds a seeded
@@ -661,29 +649,59 @@ release, and the testbench reports 7,234 failures on it in the fault run of
 7 Layout
 ========
 
-The core (both stages, Cc1, Cc2, CL2, their switches, the clamps and the
-latch) is drawn by layout/garpix_core.py with klayout.db and the kit's PCells,
-and every device size is read from circuit/ when the script runs. The left
-half is drawn and mirrored about the vertical axis, so each differential net
-sees the same wiring and the same neighbours. The input pairs are cross-quads
-with shorted dummies, the latch pair is common-centroid with dummies, each
-pair of storage capacitors sits side by side, and the input route is shielded.
-The core measures 51.24 um by 257.92 um (13,216 um2, `make layout` at commit
-c5b9e70). `signoff run
-signoff/garpix_core.toml` reports no DRC error, an LVS match, and an extracted
-A12 of 54.2 at worst (at commit de4854a). The extraction holds capacitance only.
+The core (both stages, Cc1, Cc2, their switches, the clamps and the latch) is
+drawn by layout/garpix_core.py with klayout.db and the kit's PCells, from a
+placement table and the explicit wires of each net; only the device sizes are
+read from circuit/ when the script runs. The left half is drawn and mirrored
+about the vertical axis, so each differential net sees the same wiring and the
+same neighbours. Both amplifier pairs and the latch pair are cross-quads with
+dummies at the axis, each capacitor pair sits side by side between the stages
+it joins, clk and the eq switches lie on the axis, and the bias and phase
+lines come in along the outer edges. The switch phases keep a free track from
+the bias lines, and a grounded Metal4 line under the core parts the vbp bus
+from the oos1a bus, because an unequal coupling of a phase and its complement
+into vbp or vbn kicks both stages at every release (doc/failures.rst section
+1.17). The core measures 56.60 um by 82.59 um (4,675 um2, aspect 1.46). `make
+layout-check` at commit df2a047 reports no DRC error, an LVS match, and the
+extracted wiring below; the extraction holds capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Wiring (fF)
+     - Aim (fF)
+   * - in, vthr
+     - 1.72, 1.71
+     - matched within 0.1
+   * - o1p, o1n
+     - 12.90, 12.92
+     - at most 15
+   * - o2p, o2n
+     - 13.28, 13.32
+     - at most 15
+   * - i2p, i2n
+     - 4.74, 4.73
+     - at most 3
+   * - lp, ln
+     - 4.90, 4.91
+     - at most 3
+   * - xn, xp (latch)
+     - 10.39, 10.36
+     - matched within 0.1
+   * - dn, dp (latch)
+     - 12.35, 12.26
+     - matched within 0.1
+
+The storage nodes carry 4.7 to 4.9 fF against the 3 fF aimed for, about 2 fF
+of it the edge of the MIM top plate and its exit, and this miss is listed in
+signoff/pending. Every p and n net matches its partner within 0.1 fF. Density
+fill and antenna rules were not checked.
 
 .. figure:: garpix_core_layout.png
-   :width: 30 %
+   :width: 50 %
 
    The drawn core (`make layout-plot`, from build/layout/garpix_core.gds).
-
-The storage nodes carry 15 to 18 fF of wiring, against about 5 fF for a more
-compact storage block, which lowers A12 by about 8 % against the schematic.
-The input route loses its shield over 2.8 um at the mirror axis and along one
-Metal4 spine at the right edge. The SR latch nodes qt and qc differ by 2.8 fF,
-because the output buffer hangs on qc alone. Density fill and antenna rules
-were not checked.
 
 8 Limits of Use
 ===============
@@ -830,8 +848,12 @@ stages far out of their linear range.
 8.4 Recovery from a large hit
 -----------------------------
 
-The settle row is missed (section 4). After a 100 ke hit the latch inputs of
-the next cycle differ from the 3 us reference in common mode by about 1 mV,
-against a 0.1 % band of 0.55 to 0.66 mV, while their difference lp - ln agrees
-within about 1 e (doc/failures.rst section 1.9). The threshold of the cycle
-after a full-scale hit therefore moves by about 1 e.
+After a 100 ke hit every node of the next cycle is within 0.1 % of both
+references by the oos2 release, and the latch inputs stay within it up to the
+strobe (section 4). lp - ln at the strobe differs from the cycle after an
+empty one by 0.25 to 0.97 e, so the threshold of the cycle after a full-scale
+hit moves by about 1 e, and from a cycle whose reset phases last 3 us by 1.70
+to 3.34 e, which is the part of the reset settling that the 1 us of reset
+phases leaves in every cycle (`make signoff` at commit 19e5590,
+doc/failures.rst section 1.9). These are small against the 56 to 61 e of
+noise.

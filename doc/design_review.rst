@@ -13,13 +13,20 @@ The plan was worked through by reading, against the requirements, in concrete
 cases at the limits of headroom, range, stability, budgets and run time, with
 hand calculation and no simulation. Twelve faults were found before design
 work (R1 to R12), four more in the first cut (R13 to R16), five in a second
-reading of the plan (R17 to R21) and three in the amendments (R22 to R24),
-each with the case that fails. The table below gives each finding, the fix
+reading of the plan (R17 to R21), three in the amendments (R22 to R24) and
+twelve in the reading of the first pass and the plan of the second (R25 to
+R36), each with the case that fails. Of the last twelve, the table holds
+those taken up in this release (R25, R29, R31, R32 and R36); R26 to R28, R30
+and R33 to R35 concern the model's independence, the drawn input, the latch
+size, the power bench and the threshold trim, which this release does not take
+up, and they are not in the table. The table below gives each finding, the fix
 taken into the design, the bench or run that covers it and its status in this
 release. Unless a row says otherwise, figures come from `make signoff` (both
 configurations in signoff/) on 2026-12-21 at commit de4854a, with the core
 extracted from its layout, and the sequencer's from `signoff sim` of its three
-benches at commit 8895068.
+benches at commit 8895068. The rows R10, R20, R24 and R25 to R36 take theirs
+from `make signoff` on 2026-12-22 at commit 19e5590, on the compact core, and
+from `make layout-check` at commit df2a047 for its layout.
 
 .. list-table::
    :header-rows: 1
@@ -130,15 +137,12 @@ benches at commit 8895068.
      - The bench runs the sequencer's own ticks against two references
        (R20, R24).
      - settle bench
-     - Open. The figure can now fail, and does. settle_us is 0.998 us at
-       ff_hot_low and 9.8 us at tt, ss_cold, ff_hot and ss_hot_low after
-       three recorded attempts, because the latch inputs differ from the
-       3 us reference in common mode after the threshold step
-       (doc/failures.rst section 1.9). The row stays pending with these
-       figures. No planted fault is aimed at it, because a fault must turn
-       a passing row into a failing one. The bench's stand-ins with a slow
-       stage 2 and a slow stage 1 (tests/test_bench_timing.py) must fail
-       the bench, and they do.
+     - Closed. The figure can fail, and did on the first core after three
+       recorded attempts. On the compact core it is 0.998 us at the five
+       corners (R25, doc/failures.rst section 1.9). No planted fault is
+       aimed at it yet. The bench's stand-ins with a slow stage 2 and a
+       slow stage 1 (tests/test_bench_timing.py) must fail the bench, and
+       they do.
    * - R11
      - The spread search would take most of the CI time.
      - major
@@ -238,7 +242,7 @@ benches at commit 8895068.
        inputs to the strobe.
      - settle bench and its stage-2 stand-in (0.6 us in the 0.4 us phase
        must fail)
-     - Closed in the bench. The row is open (R10).
+     - Closed. The row is met (R10, R25).
    * - R21
      - The S-curve scan has no way to change the threshold or know that
        it has changed.
@@ -280,7 +284,68 @@ benches at commit 8895068.
      - Two references, the same ticks after an empty cycle and phases of
        3 us with the leakage ramp removed.
      - settle bench and its slow-CL1 stand-in (must fail)
-     - Closed in the bench. The row is open (R10).
+     - Closed. The row is met (R10, R25).
+   * - R25
+     - At the strobe lp - ln was 15 to 39 e off the 3 us cycle on the
+       first core, because stage 2 still moved after oos2; the first pass
+       had recorded the miss as common mode only.
+     - blocking
+     - A compact core with its settling budget: Cc1 of 140 fF, Cc2 of
+       120 fF, no CL2, oos2 gates of 1 um, a bias reference of four tail
+       units at 1 uA, the input reset released at tick 1 with eq, and the
+       oos1 phases kept off the bias lines in the layout.
+     - settle row (prints settle_memory_e and settle_residue_e),
+       settle_tau rows, `make crossings`
+     - Closed for the settle row: 0.998 us at the five corners, lp - ln
+       within 0.25 to 0.97 e of the cycle after an empty one and 1.70 to
+       3.34 e of the 3 us cycle, and met at the five crossings at commit
+       19e5590. The time-constant aims of 57 and 85 ns are missed (89.7
+       and 89.0 ns at worst) and listed (doc/failures.rst sections 1.9
+       and 1.16).
+   * - R29
+     - At ss_cold the 0.3 um oos2 gates sat in weak inversion near 221
+       kohm, and their resistance followed each sample's VT.
+     - major
+     - oos2 gates of 1 um, NMOS and PMOS.
+     - settle_tau bench (oos2_on_resistance, reported at ss_cold and
+       ss_hot_low)
+     - Closed. One switch is 46.0 kohm at ss_cold and 24.1 kohm at
+       ss_hot_low, against 220.7 kohm before.
+   * - R31
+     - Doubling stage 2's current through the same load leaves its pair
+       0.01 to 0.02 V of VDS at ff_hot_low, and a wider load alone puts
+       the pair in moderate inversion.
+     - major
+     - A current lever scales pair, tail, bleeders and load together.
+     - gain row at its 20 points, with the pair VDS printed
+     - Closed. The stage currents stay at 2 uA: the trial with all four
+       scaled 1.25 times reached neither time-constant aim
+       (doc/failures.rst section 1.16). At ff, 70 C, 1.08 V A12 is 53.39
+       with pair VDS of 0.225 and 0.240 V in stage 1 and 0.256 and 0.257 V
+       in stage 2.
+   * - R32
+     - The ibias line holds about 1.5 pF of tail gates and 0.25 uA sets
+       its conductance, so it cannot recover from a hit faster than about
+       180 ns.
+     - major
+     - A ratioed reference: the reference diode is four tail units at
+       1 uA.
+     - settle_tau bench (ibias_recovery_tau row at ss_cold and
+       ss_hot_low)
+     - Closed. 71.8 ns at ss_cold and 84.8 ns at ss_hot_low against
+       140 ns; vbp, reported beside it, recovers in 112.9 and 128.1 ns.
+   * - R36
+     - The strip floorplan of the first core put about 70 fF of wiring on
+       each stage output and 11 to 18 fF on each storage node.
+     - major
+     - A compact core placed by hand with wiring budgets.
+     - `make layout-check` (area and extracted wiring), gain and settle
+       rows
+     - Closed for the area and the stage outputs, open for the storage
+       nodes. 56.60 by 82.59 um (4,675 um2, aspect 1.46), 12.9 to 13.3 fF
+       on each stage output against 15 fF, every p and n net within 0.1
+       fF of its partner, and 4.7 to 4.9 fF on each storage node against
+       the 3 fF aimed for, which is listed.
 
 2 Items checked and found sound
 ===============================

@@ -10,10 +10,11 @@ Each entry below is a failure met while the pixel was built, with its cause
 and the fix now in the design, or its status where it is still open.
 The figures of sections 1.1 to 1.8 come from plain ngspice runs of each block
 on its own, at the corner named, made on 2026-12-21 while the block was
-designed. Their decks were scratch files and are not kept. The figures of
-section 1.9 and section 2 come from the project's benches, run on 2026-12-21
-by `signoff run signoff/garpix.toml` at commit 2bc54f0, or by `make
-spread-check` for section 2.6.
+designed. Their decks were scratch files and are not kept. Unless an entry
+names its own run, the figures of section 2 come from the project's benches,
+run on 2026-12-21 by `signoff run signoff/garpix.toml` at commit 2bc54f0, or
+by `make spread-check` for section 2.6. Sections 1.9 to 1.17 name the run of
+each figure.
 
 1 Circuits
 ==========
@@ -90,8 +91,8 @@ strobe. It shifts every pixel's threshold by about the same amount, and it is
 counted as settling by the settle bench at ff_hot (section 1.9). The leakage
 scales with gate area, so it trades against the pair offset.
 
-1.9 Settling after a full-scale hit (open)
-------------------------------------------
+1.9 Settling after a full-scale hit
+-----------------------------------
 
 After a 100 ke hit the stage-1 outputs start the reset far from their balance
 point, and in the first cut they took about 1.7 us to reach 0.1 % of their
@@ -122,17 +123,54 @@ On the extracted core (`make signoff` at commit 21d92e4) settle_us is 0.998 us
 at ff_hot_low and 9.8 us at tt, ss_cold, ff_hot and ss_hot_low, and every node
 but lp and ln is inside its band by the oos2 release.
 
-The latch inputs that still miss at tt, ss_cold and ff_hot differ from the
-3 us reference by 0.6 to 1.2 mV in common mode only, against a band of 0.55 to
-0.66 mV. lp - ln agrees with the 3 us reference within 0.02 mV and with the
-empty-cycle reference within 0.2 mV (about 1 e). The
-cause is the threshold step at tick 11. Stage 1 is still settling from the rst
-kick (about 20 mV at its output) between ticks 6 and 10, so stage 2 stores an
-imbalance about 10 mV away from the 3 us cycle's, and the square-law loads turn
-the step response at that operating point into a different common mode. A
-stage-1 time constant near 50 ns would be needed to settle that kick before
-tick 6, against about 130 ns at these currents. The row stays open with
-these figures.
+The first pass recorded that the latch inputs missed their band in common mode
+only and that lp - ln agreed with the 3 us reference within 0.02 mV. That was
+wrong. The settle bench of the same extracted core, rerun with the waveforms
+of both cycles written out (`signoff sim signoff/garpix.toml settle --corner
+ss_cold` at commit 5d8cb45), puts lp - ln at the strobe -2.40 mV (-14.9 e)
+away from the cycle after an empty one, and a second rerun with the rst
+release at 200 ns puts it -30.5 e away from the 3 us cycle at ss_cold and
+-9.1 e at tt (commit e2f960d). The miss was differential: stage 2 was still
+moving after oos2, and what it moved reached lp and ln. The bench now prints
+both differences in electrons, settle_memory_e against the empty cycle and
+settle_residue_e against the 3 us cycle (section 2.21).
+
+The second pass redrew the core compactly and reset the settling budget
+(section 1.16). Its attempts, each run with `signoff sim signoff/garpix.toml
+settle --corner CORNER` at the corner named, are listed below.
+
+4. Cc1 of 140 fF, Cc2 of 120 fF, no CL2, oos2 gates of 1 um, a bias reference
+   of four tail units at 1 uA and rst released at tick 2 (commit dd61a55), on
+   scratch copies of the schematic core with the compact wiring estimated as
+   capacitors (15 fF on each stage output, 3 fF on each storage node). The row
+   is met at all five corners (0.754 to 0.998 us), with settle_memory_e 0.50 e
+   and settle_residue_e 0.68 e at ss_cold.
+5. The first drawn compact core (commit f61e19e), extracted. settle_us reads
+   9.8 us at ss_cold with settle_residue_e 4.29 e: at the oos1 release o1p -
+   o1n is still 0.335 mV from the 3 us cycle, and o2 still has 0.67 mV to
+   move at the oos2 release. Its p and n nets then differed by up to 0.84 fF,
+   and the next layout rounds matched them within 0.1 fF.
+6. The matched compact core (commit 99eafd9) kicked its bias lines at every
+   oos1 release (section 1.17): settle_residue_e read -390 e at ss_cold and
+   the spread row 80.5 to 139.9 e (CI run of commit d60402e). With the oos1
+   phases kept off the bias lines (commit df2a047) the row is met at all five
+   corners on the extracted core: settle_us 0.998 us, settle_memory_e 0.13 e
+   (ff_hot_low) to 0.95 e (tt) and settle_residue_e 1.79 e (ff_hot_low) to
+   3.40 e (ff_hot).
+7. `make crossings` on that core (commit 38df67a) missed the row at ss, 1.32
+   V, 0 C (bench/records.toml corner ss_high_cold): lp ended 0.65 mV from the
+   3 us cycle against its 0.55 mV band, ln 0.38 mV, with settle_residue_e
+   2.50 e. Stage 1, still settling from the rst kick after the oos1 release,
+   moved i2p - i2n 0.26 mV more than in the 3 us cycle, so stage 2 stored
+   o2p - o2n 2.6 mV away from that cycle's, and the threshold step from that
+   operating point gave the latch inputs another common mode through the
+   square-law loads. An oos1 release at tick 5 took settle_residue_e to 0.12
+   e but left 6.6 mV of stage-2 imbalance stored and both latch inputs
+   outside their band (0.79 and 0.90 mV). The rst release now comes at tick
+   1 with eq's (commit 19e5590), which gives stage 1 500 ns before oos1: the
+   row is met at ss_high_cold (settle_residue_e 2.99 e) and at the five
+   corners, 0.998 us each, with settle_memory_e 0.25 e (ff_hot_low) to 0.97
+   e (tt) and settle_residue_e 1.70 e (ff_hot_low) to 3.34 e (ff_hot).
 
 1.10 Pair headroom at 1.08 V and 70 C
 -------------------------------------
@@ -195,6 +233,12 @@ not kept, a 1/24 um load gave 33 mV less VDS than 1/20 um for 2 % more gain).
 Gain is held instead (A12 of at least 58.5 at the 20 gain points), and the
 spread row, whose samples carry these offsets, is met.
 
+On the compact core (`make headroom` on 2026-12-22 at commit 19e5590) the
+means are 0.212 to 0.213 V (stage 1) and 0.225 to 0.233 V (stage 2), with
+sigmas of 21 to 25 mV, so mean less three sigma is 0.149 to 0.150 V and 0.152
+to 0.161 V, the least samples are 0.171 V and 0.163 V, and 4 of 120 samples
+lie below 0.177 V. The target stays listed in signoff/pending.
+
 1.11 Clamp and equalizer
 ------------------------
 
@@ -256,6 +300,60 @@ mirrored floorplan adds about 20 fF of wiring on each stage-1 output and 2 to
 4 fF on lp and ln, and the extracted A12 at ff, 70 C, 1.08 V is 54.2. Only the
 SR latch's qt and qc still differ (2.8 fF), because the output buffer hangs
 on qc alone.
+
+
+1.16 Stage time constants of the compact core (open)
+----------------------------------------------------
+
+The second pass set a settling budget: stage 2 in the reset configuration (o2
+on Cc2 to vcml) at 57 ns or less, stage 1 after oos1 at 85 ns or less, and
+the ibias and vbp lines back from a 100 ke hit within 140 ns, at ss_cold and
+ss_hot_low. bench/settle_tau.sp measures them. On the extracted compact core
+(`make signoff` at commit 19e5590) tau1 is 86.5 ns at ss_cold and 89.0 ns at
+ss_hot_low, tau2 89.3 and 89.7 ns, the ibias line 71.8 and 84.8 ns, vbp 112.9
+and 128.1 ns, and one oos2 switch 46.0 and 24.1 kohm (220.7 kohm at ss_cold
+with the 0.3 um gates of the first pass). The ibias row is met by the bias reference of four tail
+units at 1 uA. Three levers were tried on scratch copies of the schematic core
+with the compact wiring estimated (commit dd61a55, `signoff sim` of
+settle_tau, noise and gain at ss_cold and ff_hot_low):
+
+1. Stage-2 loads of 0.5/10 um: tau2 86 ns, but the load gate that sets the
+   noise pole shrinks and the noise estimate rises by 4.7 e to 62.3 e.
+2. Cc1 of 120 fF: tau1 80.7 ns, but A12 at ff, 70 C, 1.08 V falls from 55.5
+   to 53.9.
+3. Every stage current 1.25 times, with pair, tail, bleeders and load scaled
+   together: tau1 76 ns and tau2 83 ns for 1.2 uW more, with
+   settle_residue_e 1.03 e.
+
+None reaches 57 ns for stage 2 without giving up noise or gain, and the settle
+row is met at all five corners without them (section 1.9), because 400 ns
+between the oos1 and oos2 releases is 4.5 of these time constants once
+nothing kicks the stages at the oos1 release. Both time-constant rows stay
+pending with these figures.
+
+1.17 Switch phases coupled to the bias lines of the compact core
+----------------------------------------------------------------
+
+The first matched compact core ran the oos1a bus under the core on Metal4,
+1.65 um from the vbp bus on the same metal, and its oos1 gate feeds on Metal2
+0.66 um below the gate line of the stage-2 tail. The extraction gave oos1a
+9.9 fF to vbp and 4.2 fF to vbn before the first repair, and 2.02 fF and
+0.90 fF after it, against 0.28 and 0.30 fF for its complement oos1b, so at
+every oos1 release the falling oos1a pulled the bias lines down far more than
+the rising oos1b pulled them up. In the settle bench at ss_cold (the layout of
+commit d60402e after the first repair) vbp fell 7.6 mV and ibias 0.68 mV at
+the release, the stage-1 outputs rose about 20 mV in common mode, and because
+the rst kick leaves stage 1 15.5 mV off balance its two sides answered
+differently: stage 2 still moved 13 mV differentially at the oos2 release,
+settle_residue_e read -45.6 e and settle_us 9.8 us. A grounded Metal4 line
+now parts the vbp and oos1a buses, and the stage-2 tail takes its gate from
+the top and sits 0.6 um higher, which leaves oos1a 0.20 fF to vbp and 0.35 fF
+to vbn, against 0.26 and 0.18 fF for oos1b (commit df2a047, where
+settle_residue_e at ss_cold is 2.27 e). An intermediate layout with 0.55 fF
+more from oos1a to vbn than from oos1b missed the band of lp at tt by 0.06 mV
+(settle_residue_e 3.77 e); the same extracted netlist with that one capacitor
+set equal to oos1b's put lp inside its band with settle_residue_e 2.70 e,
+and the tail was moved.
 
 2 Benches
 =========
@@ -462,3 +560,17 @@ temporary folder under a fixed name and deletes it after loading, and the two
 builds ran at the same time in their own copies of the project. The layout
 rule of the Makefile now gives each build a temporary folder of its own under
 build/layout, and every fault builds and is caught (commit f181ab6).
+
+2.21 Charge probe read from numerical noise
+-------------------------------------------
+
+With the rst release moved to tick 2, the stand-in of
+tests/cases/fail_no_input.sp, whose input ignores the sensor charge, printed a
+finite charge per volt, because a few uV of numerical residue on its input
+passed for the response to the 470 e probe. The probe normally moves the input
+by about 1.2 mV. cin_prelude.spice now takes a change of less than 1 uV as no
+reading, prints an error and leaves every figure after it unprinted (commit
+15b21d5). The settle bench also printed no differential figure at the strobe,
+so its miss could be read as common mode only (section 1.9); it now prints
+settle_memory_e and settle_residue_e, lp - ln at the strobe against each
+reference in electrons, through the probe's latch-input change per electron.

@@ -28,7 +28,7 @@ each corner and predicts the S-curve. The datasheet is doc/datasheet.rst.
                             |          +----------------+     Cc1        +---------+      Cc2       +------------+
   electrode (50 fF) -- in --+--------->| stage 1, 2 uA  |o1p --||--+ i2p ->| stage 2 |o2p --||--+ lp ->| StrongARM  |
                             |          | clamps, eq     |o1n --||--+ i2n ->| 2 uA    |o2n --||--+ ln ->| + SR latch |--+--> hit
-                          reset        +----------------+   250 fF       +---------+   150 fF       +-----+------+  |
+                          reset        +----------------+   140 fF       +---------+   120 fF       +-----+------+  |
                             |                          oos1 to vcm                 oos2 to vcml     strobe |         |
                           vreset                                                                          |         |
                                   +----------------------------------------------------------------------+---------+--+
@@ -37,10 +37,10 @@ each corner and predicts the S-curve. The datasheet is doc/datasheet.rst.
                                   +-----------------------------------------------------------------------------------+
 ```
 
-The cycle has 100 ticks of 100 ns. The eq switches open at tick 1, the input
-reset at tick 3, the stage-2 input switches at tick 6 and the latch input
-switches at tick 10, so the kTC noise and injection of each switch are stored
-by the stage after it. The threshold line steps from vref to vref_hi at tick
+The cycle has 100 ticks of 100 ns. The eq switches and the input reset open at
+tick 1, the stage-2 input switches at tick 6 and the latch input switches at
+tick 10, so the kTC noise and injection of each switch are stored by the stage
+after it. The threshold line steps from vref to vref_hi at tick
 11, the sensor charge integrates, and the latch is strobed at tick 98.
 
 An S-curve scan runs in steps. For each step the sequencer presents a step
@@ -53,45 +53,47 @@ answers late costs cycles and never a count at the wrong level.
 ## 2 Results
 
 The table below gives every row of the specification at the five corners, as
-made by `make signoff` on 2026-12-21 at commit de4854a, and the sequencer rows
-by `signoff sim` of its three benches at commit 8895068. The core (both
-stages, Cc1, Cc2, their switches and the latch) is simulated from its drawn and
+made by `make signoff` on 2026-12-22 at commit 19e5590. The core (both stages,
+Cc1, Cc2, their switches and the latch) is simulated from its drawn and
 extracted layout (capacitance only), and the bias, drivers, input and
 selectors from their schematics with junction areas and estimated wire loads.
 Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot
 (ff, 1.32 V, 70 C, passives bcs), ff_hot_low (ff, 1.08 V, 70 C, passives bcs)
 and ss_hot_low (ss, 1.08 V, 70 C, passives wcs). The gain row is the worst of
 the four supply and temperature extremes of each corner's process, and the
-noise row is at 70 C. The datasheet (doc/datasheet.rst) gives the schematic's
-figures beside these.
+noise row is at 70 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | ss_hot_low | Status |
 |---|---|---|---|---|---|---|---|
-| Threshold spread at 500 e before trim, sigma of 30 mismatch samples | at most 80 e | 34.1 e | 32.6 e | 38.5 e | 52.4 e | 40.5 e | met |
-| Input-referred noise at 70 C, estimate from .noise and kTC | at most 70 e | 48.3 e | 49.8 e | 46.8 e | 50.0 e | 49.8 e | met |
-| Pre-amplifier gain A12 at the decision, worst of 4 points | at least 50 | 56.9 | 59.1 | 54.2 | 54.2 | 59.1 | met |
-| Reset and offset sampling settled to 0.1 % | at most 1 us | 9.8 us | 9.8 us | 9.8 us | 0.998 us | 9.8 us | missed, pending |
+| Threshold spread at 500 e before trim, sigma of 30 mismatch samples | at most 80 e | 29.7 e | 29.6 e | 32.1 e | 43.9 e | 39.0 e | met |
+| Input-referred noise at 70 C, estimate from .noise and kTC | at most 70 e | 58.3 e | 60.7 e | 55.9 e | 59.8 e | 60.7 e | met |
+| Pre-amplifier gain A12 at the decision, worst of 4 points | at least 50 | 54.8 | 55.8 | 53.4 | 53.4 | 55.8 | met |
+| Reset and offset sampling settled to 0.1 % | at most 1 us | 0.998 us | 0.998 us | 0.998 us | 0.998 us | 0.998 us | met |
 | Whole pixel with the sequencer, wrong decisions of 3 cycles | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Test-mode threshold against direct injection | at most 10 % | 0.019 % | 0.001 % | 0.070 % | 0.016 % | 0.027 % | met |
-| Pixel power | at most 10 uW | 5.32 uW | | | | | met |
-| Model 50 % point against the transistors' threshold | at most 15 e | 1.08 e | 1.10 e | 1.36 e | 1.12 e | 0.92 e | met |
+| Test-mode threshold against direct injection | at most 10 % | 0.012 % | 0.006 % | 0.023 % | 0.057 % | 0.011 % | met |
+| Pixel power | at most 10 uW | 6.23 uW | | | | | met |
+| Model 50 % point against the transistors' threshold | at most 15 e | 1.20 e | 1.34 e | 1.57 e | 1.17 e | 1.06 e | met |
 | Secant threshold against an 8-step bisection, 5 samples (project row) | at most 2 e | | | | 0.94 e | | met |
+| Stage-1 time constant in the reset configuration (project row) | at most 85 ns | | 86.5 ns | | | 89.0 ns | missed, pending |
+| Stage-2 time constant in the reset configuration (project row) | at most 57 ns | | 89.3 ns | | | 89.7 ns | missed, pending |
+| Recovery of the ibias line after a 100 ke hit (project row) | at most 140 ns | | 71.8 ns | | | 84.8 ns | met |
 | Sequencer testbench, failed checks | 0 | 0 | | | | | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | | met |
 | Sequencer in the stock flow, routing violations | 0 | 0 | | | | | met |
-| Sequencer setup slack at 5 % derate, slow and fast | at least 0 ns | 77.03 ns, 78.77 ns | | | | | met |
-| Sequencer hold slack at 5 % derate, slow and fast | at least 0 ns | 0.447 ns, 0.188 ns | | | | | met |
+| Sequencer setup slack at 5 % derate, slow and fast | at least 0 ns | 76.48 ns, 78.53 ns | | | | | met |
+| Sequencer hold slack at 5 % derate, slow and fast | at least 0 ns | 0.446 ns, 0.187 ns | | | | | met |
 
-Of the stretch rows, the spread of 40 e is missed at ff_hot_low (52.4 e) and
-ss_hot_low (40.5 e) and met at the other corners, and the noise of 50 e is
-missed by 0.01 e at ff_hot_low (50.01 e) and met at the other corners. The
-drawn core is 51.24 um by 257.92 um (13,216 um2), with DRC clean and LVS
-matched in `signoff run signoff/garpix_core.toml`, whose extracted gain row
-gives 54.2 at worst.
+Of the stretch rows, the spread of 40 e is missed at ff_hot_low (43.9 e) and
+met at the other corners, and the noise of 50 e is missed at every corner. The
+drawn core is 56.60 um by 82.59 um (4,675 um2), DRC clean and LVS matched in
+`signoff run signoff/garpix_core.toml`, whose extracted gain row gives 53.4
+at worst. The input block garpix_input has a configuration of its own,
+signoff/garpix_input.toml, whose test-mode row waits for the block's layout.
 
 Rows that are not met, and parts that are not built, are listed with their
-reasons in signoff/pending, which CI prints. The settle row is missed after
-three recorded attempts (doc/failures.rst, section 1.9).
+reasons in signoff/pending, which CI prints. The two time-constant rows are
+missed after three recorded attempts (doc/failures.rst, section 1.16), and the
+settle row they were set for is met.
 
 ## 3 Sign-off
 
