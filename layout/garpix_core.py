@@ -756,31 +756,26 @@ class Core:
                                 ("m2", (tail, bridge), (A, bridge)), *[("via", "m1", "m2", s) for s in sources]]
             nets[q + "dummies"] = [("m3", q + "db/b", q + "dt/b")]
 
-        # stage 1
-        x_lower, x_upper, x_tail = (self.outer("1", d) for d in ("lower", "upper", "tail"))
-        c1, c2 = self.c1, self.c1 + 2.2
-        y_tail = self.tails["1"] = (self.board.point("q1lb/s0")[1] + self.board.point("q1lt/s1")[1]) / 2
-        nets["tail1"] = [("m2", (x_tail, y_tail), ("tail1/d0", y_tail)), ("via", "m1", "m2", ("tail1/d0", y_tail))]
-        nets["o1n"] = [("m3", "q1lb/d0", (x_lower, "cc1/minus"), "cc1/minus"),
-                       ("m2", (x_lower, c2), (A - FAR, c2)), ("via", "m2", "m3", (x_lower, c2)),
-                       ("m1:0.16", "cln1/d0", ("cln1/d0", "cln1/g")), ("m1", ("cln1/d0", "cln1/g"), "cln1/g"),
-                       ("m1", "cln1/g", ("cln1/g", c2)), ("via", "m1", "m2", ("cln1/g", c2)),
-                       ("m2", "eq1/s", ("eq1/s", c2))]
-        nets["o1p"] = [("m3", "q1lt/d0", (x_upper, c1)), ("m2", (x_upper, c1), (A - NEAR, c1)),
-                       ("via", "m2", "m3", (x_upper, c1)), ("via", "m1", "m2", "cln1/s0")]
-
-        # stage 2
-        x_lower, x_upper, x_tail = (self.outer("2", d) for d in ("lower", "upper", "tail"))
-        c1, c2 = self.c2, self.c2 + 2.2
-        y_tail = self.tails["2"] = self.c2 - 0.7
-        nets["tail2"] = [("m2", (x_tail, y_tail), ("tail2/d0", y_tail)), ("via", "m1", "m2", ("tail2/d0", y_tail))]
-        nets["o2p"] = [("m3", "q2lb/d0", (x_lower, "cc2/minus"), "cc2/minus"),
-                       ("m2", (x_lower, c2), (A - FAR, c2)), ("via", "m2", "m3", (x_lower, c2)),
-                       ("m1:0.16", "cln2/d0", ("cln2/d0", "cln2/g")), ("m1", ("cln2/d0", "cln2/g"), "cln2/g"),
-                       ("m1", "cln2/g", ("cln2/g", c2)), ("via", "m1", "m2", ("cln2/g", c2)),
-                       ("m2", "eq2/s", ("eq2/s", c2))]
-        nets["o2n"] = [("m3", "q2lt/d0", (x_upper, c1)), ("m2", (x_upper, c1), (A - NEAR, c1)),
-                       ("via", "m2", "m3", (x_upper, c1)), ("via", "m1", "m2", "cln2/s0")]
+        # stage outputs: the lower pair's drain down to the bottom plate and over
+        # to the clamp and eq, the upper pair's drain across on its own track.
+        # Stage 2 takes its outputs the other way round, o2p on the lower pair.
+        y_tails = {"1": (self.board.point("q1lb/s0")[1] + self.board.point("q1lt/s1")[1]) / 2,
+                   "2": self.c2 - 0.7}
+        for k, lower, upper in (("1", "o1n", "o1p"), ("2", "o2p", "o2n")):
+            x_lower, x_upper, x_tail = (self.outer(k, d) for d in ("lower", "upper", "tail"))
+            c1 = self.c1 if k == "1" else self.c2
+            c2 = c1 + 2.2
+            y_tail = self.tails[k] = y_tails[k]
+            cln = "cln" + k
+            nets["tail" + k] = [("m2", (x_tail, y_tail), (f"tail{k}/d0", y_tail)),
+                                ("via", "m1", "m2", (f"tail{k}/d0", y_tail))]
+            nets[lower] = [("m3", f"q{k}lb/d0", (x_lower, f"cc{k}/minus"), f"cc{k}/minus"),
+                           ("m2", (x_lower, c2), (A - FAR, c2)), ("via", "m2", "m3", (x_lower, c2)),
+                           ("m1:0.16", cln + "/d0", (cln + "/d0", cln + "/g")), ("m1", (cln + "/d0", cln + "/g"), cln + "/g"),
+                           ("m1", cln + "/g", (cln + "/g", c2)), ("via", "m1", "m2", (cln + "/g", c2)),
+                           ("m2", f"eq{k}/s", (f"eq{k}/s", c2))]
+            nets[upper] = [("m3", f"q{k}lt/d0", (x_upper, c1)), ("m2", (x_upper, c1), (A - NEAR, c1)),
+                           ("via", "m2", "m3", (x_upper, c1)), ("via", "m1", "m2", cln + "/s0")]
 
         # storage nodes: switch drains, top plate exit and a Metal4 riser to the lower gate
         for k, cap_name, q in (("1", "cc1", "q2"), ("2", "cc2", "q3")):

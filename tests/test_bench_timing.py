@@ -204,6 +204,14 @@ def finite_values(run, name):
 
 
 class StandInChecks:
+    """Checks shared by the stand-in cases. DECKS lists the decks that must run clean."""
+
+    DECKS = []
+
+    def test_runs_clean(self):
+        for deck in self.DECKS:
+            with self.subTest(deck=deck):
+                self.assert_clean(run_deck(deck))
 
     def assert_clean(self, run):
         self.assertEqual(run.failed_measures(), [], run.deck)
@@ -223,16 +231,12 @@ class StandInChecks:
 class TestSettle(StandInChecks, unittest.TestCase):
 
     KNOWN = ["settle_o1p_slower.sp", "settle_o1n_slower.sp", "settle_memory.sp"]
+    DECKS = KNOWN + ["settle_drift.sp"]
 
     def assert_time(self, run, name, expected_s):
         measured_s = run.value(f"settle_{name}_us") * 1e-6
         self.assertLessEqual(abs(measured_s - expected_s), STEP_S + 0.5e-9,
                              f"{run.deck} {name}: {measured_s} against {expected_s}")
-
-    def test_runs_clean(self):
-        for deck in self.KNOWN + ["settle_drift.sp"]:
-            with self.subTest(deck=deck):
-                self.assert_clean(run_deck(deck))
 
     def test_node_times(self):
         for deck in self.KNOWN:
@@ -336,11 +340,6 @@ class TestSettleElectrons(StandInChecks, unittest.TestCase):
 
     DECKS = ["settle_strobe_error.sp", "settle_strobe_inverted.sp"]
 
-    def test_runs_clean(self):
-        for deck in self.DECKS:
-            with self.subTest(deck=deck):
-                self.assert_clean(run_deck(deck))
-
     def test_memory_and_residue(self):
         for deck in self.DECKS:
             run = run_deck(deck)
@@ -397,11 +396,6 @@ class TestSettleTau(StandInChecks, unittest.TestCase):
         expected_ns = settings(run.deck)[TAU_FIGURES[figure]] * 1e9
         self.assertLess(abs(run.value(figure) / expected_ns - 1), TAU_TOLERANCE,
                         f"{run.deck} {figure}: {run.value(figure)} against {expected_ns}")
-
-    def test_runs_clean(self):
-        for deck in self.DECKS:
-            with self.subTest(deck=deck):
-                self.assert_clean(run_deck(deck))
 
     def test_time_constants(self):
         for deck in self.DECKS:
@@ -487,11 +481,6 @@ class TestSettleTau(StandInChecks, unittest.TestCase):
 class TestFunction(StandInChecks, unittest.TestCase):
 
     DECKS = list(FUNCTION_STAND_INS)
-
-    def test_runs_clean(self):
-        for deck in self.DECKS:
-            with self.subTest(deck=deck):
-                self.assert_clean(run_deck(deck))
 
     def test_charge_per_volt(self):
         for deck in self.DECKS:
