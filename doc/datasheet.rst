@@ -693,9 +693,9 @@ extracted wiring below; the extraction holds capacitance only.
      - 12.35, 12.26
      - matched within 0.1
 
-The storage nodes carry 4.7 to 4.9 fF against the 3 fF aimed for, about 2 fF
-of it the edge of the MIM top plate and its exit, and this miss is listed in
-signoff/pending. Every p and n net matches its partner within 0.1 fF. Density
+The storage nodes carry 4.7 to 4.9 fF against the 3 fF aimed for, of which
+about 2.7 fF is to ground and 0.8 to 1.0 fF to the capacitor's own bottom
+plate; this miss is listed in signoff/pending (doc/failures.rst section 1.18). Every p and n net matches its partner within 0.1 fF. Density
 fill and antenna rules were not checked.
 
 .. figure:: garpix_core_layout.png

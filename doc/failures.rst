@@ -13,7 +13,7 @@ on its own, at the corner named, made on 2026-12-21 while the block was
 designed. Their decks were scratch files and are not kept. Unless an entry
 names its own run, the figures of section 2 come from the project's benches,
 run on 2026-12-21 by `signoff run signoff/garpix.toml` at commit 2bc54f0, or
-by `make spread-check` for section 2.6. Sections 1.9 to 1.17 name the run of
+by `make spread-check` for section 2.6. Sections 1.9 to 1.18 name the run of
 each figure.
 
 1 Circuits
@@ -354,6 +354,33 @@ more from oos1a to vbn than from oos1b missed the band of lp at tt by 0.06 mV
 (settle_residue_e 3.77 e); the same extracted netlist with that one capacitor
 set equal to oos1b's put lp inside its band with settle_residue_e 2.70 e,
 and the tail was moved.
+
+
+1.18 Storage-node wiring of the compact core (open)
+---------------------------------------------------
+
+The compact core aims at 3 fF of wiring or less on each storage node (i2p,
+i2n, lp, ln). Each layout round was rebuilt and extracted on 2026-12-22 at the
+commit named, with `signoff extract` and layout/core_wiring.py as `make
+layout-check` runs them (its DRC was not rerun for the older rounds):
+
+1. The first hand-placed core (commit 035e443), 72.00 by 55.55 um: 8.6 to 8.9
+   fF on i2p and i2n and 7.0 to 7.1 fF on lp and ln, with the p and n nets up
+   to 0.84 fF apart on the stage outputs.
+2. Pair columns at the mirror axis and the capacitors beside them (commit
+   eb4735d): 5.4 fF and 5.5 fF, every pair within 0.04 fF.
+3. Switch sources taken out on the far side of the storage line, and each
+   lower pair gate set level with its top-plate exit (commit e02ba04): 5.0 fF
+   and 5.1 fF.
+4. Top-plate exits raised and their Metal5 islands shrunk (commit 3fa2517):
+   4.7 fF and 4.9 fF, which the later rounds kept (4.73 and 4.74 fF, 4.90 and
+   4.91 fF at commit df2a047).
+
+Of the 4.7 fF on i2p, 2.65 fF is to ground, 0.82 fF to o1p, which is the
+capacitor's own bottom plate and lies in parallel with Cc1, 0.35 fF to i2n and
+0.28 fF to vcm; lp has 2.67 fF to ground and 0.96 fF to o2p. The extracted
+divisions stay at 0.86 (a1 0.859 and a2 0.860 at ff, 70 C, 1.08 V), and the
+gain row is met, so the miss is listed in signoff/pending and not mended.
 
 2 Benches
 =========

@@ -130,15 +130,18 @@ a limit of 2 e, where the largest difference was 0.94 e at commit 21d92e4.
 4 Continuous integration
 ========================
 
-`.ci/run` on a clean clone of commit 03f4592, with an empty HOME, took 1731 s
-on this 8-core machine on 2026-12-22, with no other run on the machine. The
-tests of the project's own code took 11 s, the spec check of
-signoff/garpix.toml 1512 s and its three planted faults 150 s, and
+`.ci/run` on a clean clone of commit 54708b3, with an empty HOME, took 1191 s
+(19.9 minutes) on this 8-core machine on 2026-12-22, with no other run on the
+machine. The tests of the project's own code took 19 s, the spec check of
+signoff/garpix.toml 979 s and its three planted faults 138 s, and
 signoff/garpix_core.toml with its DRC, LVS, extracted gain row and fault about
-60 s. The spec check grew from 710 s at commit 00b3093 with the model bench
-(about 12 minutes a corner, section 6), the sequencer's flow and the empty
-cycle that the prelude now adds to every bench. The run is within the 30
-minutes aimed for on this machine.
+60 s. The run is within the 30 minutes aimed for on this machine. The CI run
+of commit d60402e before it took 2823 s on its own machine and failed; the
+settle_tau bench and the compact core are in both.
+
+The previous record, `.ci/run` at commit 03f4592, took 1731 s on this
+machine: the compact core's benches run faster than the first core's, whose
+storage and output nodes carried several times the wiring.
 
 5 Sequencer benches and flow
 ============================
