@@ -139,9 +139,8 @@ signoff/garpix_core.toml with its DRC, LVS, extracted gain row and fault about
 of commit d60402e before it took 2823 s on its own machine and failed; the
 settle_tau bench and the compact core are in both.
 
-The previous record, `.ci/run` at commit 03f4592, took 1731 s on this
-machine: the compact core's benches run faster than the first core's, whose
-storage and output nodes carried several times the wiring.
+The previous record, `.ci/run` at commit 03f4592 with the first core, took
+1731 s on this machine.
 
 5 Sequencer benches and flow
 ============================
