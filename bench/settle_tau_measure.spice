@@ -7,7 +7,9 @@
 * ------------------------------------------------------------------------------
 * kick is 0 in the quiet run and 1 in the disturbed run. The difference of the
 * two leaves out the kicks of the phase edges and the drift of the floating
-* input.
+* input. The releases are this bench's own and do not follow the sequencer's
+* ticks: each stage is held in its reset configuration long enough for its kick
+* to decay before the next release.
 
 .param release_eq   = 100n
 .param release_rst  = 200n

@@ -16,10 +16,11 @@ work (R1 to R12), four more in the first cut (R13 to R16), five in a second
 reading of the plan (R17 to R21), three in the amendments (R22 to R24) and
 twelve in the reading of the first pass and the plan of the second (R25 to
 R36), each with the case that fails. Of the last twelve, the table holds
-those taken up in this release (R25, R29, R31, R32 and R36); R26 to R28, R30
-and R33 to R35 concern the model's independence, the drawn input, the latch
-size, the power bench and the threshold trim, which this release does not take
-up, and they are not in the table. The table below gives each finding, the fix
+those taken up in this release (R25, R29, R31, R32 and R36) are closed or
+partly closed; R26 to R28, R30 and R33 to R35 concern the model's
+independence, the drawn input, the latch size, the power bench and the
+threshold trim, which this release does not take up, and they stand open in
+the table with the keys of signoff/pending that list them. The table below gives each finding, the fix
 taken into the design, the bench or run that covers it and its status in this
 release. Unless a row says otherwise, figures come from `make signoff` (both
 configurations in signoff/) on 2026-12-21 at commit de4854a, with the core
@@ -302,6 +303,38 @@ from `make layout-check` at commit df2a047 for its layout.
        19e5590. The time-constant aims of 57 and 85 ns are missed (89.7
        and 89.0 ns at worst) and listed (doc/failures.rst sections 1.9
        and 1.16).
+   * - R26
+     - The model's latch offset comes from the same secant run as the
+       transistors' threshold, so a latch-input gain per electron 2.5
+       times too high still agrees within 14.6 e.
+     - major
+     - Every model parameter from its own run, judged on mismatch
+       samples at every corner.
+     - model row (model_agreement); signoff/pending keys
+       model_independence and model_fault
+     - Open. The row reads 1.06 to 1.57 e at commit 19e5590 and is not
+       independent yet, and the storage_cap_half fault is shown on the
+       gain row only.
+   * - R27
+     - The test-mode row compares one schematic cap_cmim in the pixel
+       with the same device in the monitor, with no mismatch and no drawn
+       route, so it cannot fail.
+     - major
+     - garpix_input drawn and extracted, a monitor of at least 256
+       units, mismatch samples in the test-mode bench.
+     - testmode row; signoff/garpix_input.toml and the pending rows
+       garpix_input:spec:testmode and garpix_input
+     - Open. The input block is not drawn, its row stands pending, and the
+       pixel's row still reads 0.006 to 0.057 % at commit 19e5590.
+   * - R28
+     - The 1 um2 latch pair gives 5.5 mV alone and 5.9 to 6.1 mV in place,
+       against a latch sized for 5 mV or less.
+     - major
+     - Resize the pair with the compact core's storage capacitance.
+     - model bench (latch offset in place, 30 samples); signoff/pending
+       key latch_offset
+     - Open. 5.16 to 5.84 mV in place at commit 19e5590; the pair is not
+       resized.
    * - R29
      - At ss_cold the 0.3 um oos2 gates sat in weak inversion near 221
        kohm, and their resistance followed each sample's VT.
@@ -311,6 +344,15 @@ from `make layout-check` at commit df2a047 for its layout.
        ss_hot_low)
      - Closed. One switch is 46.0 kohm at ss_cold and 24.1 kohm at
        ss_hot_low, against 220.7 kohm before.
+   * - R30
+     - At ff_hot the operating point finds the SR latch at its metastable
+       point, and the power bench averages from time zero.
+     - minor
+     - A defined start state for the SR latch, power averaged over a
+       settled cycle.
+     - power bench; signoff/pending key sr_latch_start
+     - Open. The power row is held at tt (6.23 uW at commit 19e5590);
+       neither fix is built.
    * - R31
      - Doubling stage 2's current through the same load leaves its pair
        0.01 to 0.02 V of VDS at ff_hot_low, and a wider load alone puts
@@ -334,6 +376,28 @@ from `make layout-check` at commit df2a047 for its layout.
        ss_hot_low)
      - Closed. 71.8 ns at ss_cold and 84.8 ns at ss_hot_low against
        140 ns; vbp, reported beside it, recovers in 112.9 and 128.1 ns.
+   * - R33
+     - NMOS trim switches on the StrongARM's integration nodes conduct
+       only after the integration.
+     - major
+     - A trim by a charge step on lp and ln, with the array switches on
+       driven far plates.
+     - trim_search bench (not built); signoff/pending key trim_dac
+     - Open. The trim is not built.
+   * - R34
+     - A trim by capacitance on the integration nodes moves its step in
+       electrons by 2.6 over the corners.
+     - major
+     - A charge step on the latch inputs from a global line.
+     - trim_search bench (not built); signoff/pending key trim_dac
+     - Open. The trim is not built.
+   * - R35
+     - A trim register without reset starts each pixel at an unknown code.
+     - major
+     - An active-low reset that clears the chain and the code to plus 0.
+     - reset test of garpix_trim (not built); signoff/pending key
+       trim_dac
+     - Open. The trim register is not built.
    * - R36
      - The strip floorplan of the first core put about 70 fF of wiring on
        each stage output and 11 to 18 fF on each storage node.

@@ -597,10 +597,10 @@ class Core:
         self.y1b = self.e1 + 3.6
         self.y1 = self.y1b + self.l1
         self.q2 = self.y1 + EXIT - self.lower_gate("2")
-        self.tail2 = self.y1 + EXIT + 5.0
+        self.tail2 = self.y1 + EXIT + 5.0    # 0.6 um above its tightest place, off the oos1 gate feeds
         self.c2 = self.q2 + self.column_height("2") + 1.2
         self.e2 = self.c2 + 3.2
-        self.y2b = max(self.e2 + 3.6, self.tail2 + self.tail_rows["2"][2] + 2.5)
+        self.y2b = max(self.e2 + 3.6, self.tail2 + self.tail_rows["2"][2] + 2.5)    # the tail, its gate head and its tap
         self.y2 = self.y2b + self.l2
         self.q3 = self.y2 + EXIT - self.lower_gate("3")
         self.t3 = self.q3 + self.column_height("3") + 0.5
@@ -675,6 +675,7 @@ class Core:
         finger, width, height = self.tail_rows["2"]
         anchors["tail2"] = stack(kit, left, "nmos", finger, l, ng, 2, X(TAIL_U) - width, self.tail2, l + 0.6,
                                  head="top")
+        # the tap clears the gate head that the tail now has on top
         anchors["sub2"] = tap(kit, left, "ptap1", width, X(TAIL_U) - width, self.tail2 + height + 1.3)
         anchors["cln2"] = fet(kit, left, "nmos", *sizes["xclp2"], X(1.72), self.c2 + 0.45, "R0", "r", taps={"s": 0.45})
         anchors["eq2"] = mos(kit, middle, "nmos", *sizes["xeq2"], self.A, self.e2, "R0", "c", axis=1.5)
