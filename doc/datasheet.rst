@@ -286,8 +286,9 @@ wiring estimated as capacitors, and only the extracted figures are given here.
      - 1.06
 
 The power row is held at tt only, where the two cycles of the power bench draw
-the same current; it rose from 5.32 uW on the first core with the bias
-reference of four tail units at 1 uA. The project's own rows in
+the same current. It was 5.32 uW on the first core (`make signoff` at commit
+de4854a); the bias reference of four tail units now takes 1 uA in place of
+0.25 uA, 0.9 uW more at 1.2 V. The project's own rows in
 signoff/garpix.toml give the settling budget at ss_cold and ss_hot_low: the
 stage-1 time constant 86.5 and 89.0 ns against 85 ns, the stage-2 time
 constant 89.3 and 89.7 ns against 57 ns, both missed and listed in

@@ -164,8 +164,9 @@ settle --corner CORNER` at the corner named, are listed below.
    moved i2p - i2n 0.26 mV more than in the 3 us cycle, so stage 2 stored
    o2p - o2n 2.6 mV away from that cycle's, and the threshold step from that
    operating point gave the latch inputs another common mode through the
-   square-law loads. An oos1 release at tick 5 took settle_residue_e to 0.12
-   e but left 6.6 mV of stage-2 imbalance stored and both latch inputs
+   square-law loads. An oos1 release at tick 5 (the same bench on a copy with
+   tick_oos1 at 500 ns, `signoff sim bench/records.toml settle --corner
+   ss_high_cold`) took settle_residue_e to 0.12 e but left 6.6 mV of stage-2 imbalance stored and both latch inputs
    outside their band (0.79 and 0.90 mV). The rst release now comes at tick
    1 with eq's (commit 19e5590), which gives stage 1 500 ns before oos1: the
    row is met at ss_high_cold (settle_residue_e 2.99 e) and at the five
@@ -340,8 +341,9 @@ The first matched compact core ran the oos1a bus under the core on Metal4,
 9.9 fF to vbp and 4.2 fF to vbn before the first repair, and 2.02 fF and
 0.90 fF after it, against 0.28 and 0.30 fF for its complement oos1b, so at
 every oos1 release the falling oos1a pulled the bias lines down far more than
-the rising oos1b pulled them up. In the settle bench at ss_cold (the layout of
-commit d60402e after the first repair) vbp fell 7.6 mV and ibias 0.68 mV at
+the rising oos1b pulled them up. In the settle bench at ss_cold (`signoff sim
+signoff/garpix.toml settle --corner ss_cold` on the layout of commit d60402e
+after the first repair) vbp fell 7.6 mV and ibias 0.68 mV at
 the release, the stage-1 outputs rose about 20 mV in common mode, and because
 the rst kick leaves stage 1 15.5 mV off balance its two sides answered
 differently: stage 2 still moved 13 mV differentially at the oos2 release,
@@ -351,9 +353,10 @@ the top and sits 0.6 um higher, which leaves oos1a 0.20 fF to vbp and 0.35 fF
 to vbn, against 0.26 and 0.18 fF for oos1b (commit df2a047, where
 settle_residue_e at ss_cold is 2.27 e). An intermediate layout with 0.55 fF
 more from oos1a to vbn than from oos1b missed the band of lp at tt by 0.06 mV
-(settle_residue_e 3.77 e); the same extracted netlist with that one capacitor
-set equal to oos1b's put lp inside its band with settle_residue_e 2.70 e,
-and the tail was moved.
+(settle_residue_e 3.77 e, `signoff sim signoff/garpix.toml settle --corner
+tt`); its run deck rerun in ngspice with that one extracted capacitor set
+equal to oos1b's put lp inside its band with settle_residue_e 2.70 e, and
+the tail was moved.
 
 
 1.18 Storage-node wiring of the compact core (open)
