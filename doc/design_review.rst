@@ -23,11 +23,11 @@ threshold trim, which this release does not take up, and they stand open in
 the table with the keys of signoff/pending that list them. The table below gives each finding, the fix
 taken into the design, the bench or run that covers it and its status in this
 release. Unless a row says otherwise, figures come from `make signoff` (both
-configurations in signoff/) on 2026-12-21 at commit de4854a, with the core
-extracted from its layout, and the sequencer's from `signoff sim` of its three
-benches at commit 8895068. The rows R10, R20, R24 and R25 to R36 take theirs
-from `make signoff` on 2026-12-22 at commit 19e5590, on the compact core, and
-from `make layout-check` at commit df2a047 for its layout.
+configurations in signoff/), run by `.ci/run` on a clean clone on 2026-12-22
+at commit 25f4aee, with the compact core extracted from its layout. That run
+gives the same figures as `make signoff` at commit 19e5590, whose circuit it
+shares and which some rows name; the layout figures come from `make
+layout-check` at commit df2a047.
 
 .. list-table::
    :header-rows: 1
@@ -49,10 +49,11 @@ from `make layout-check` at commit df2a047 for its layout.
        wiring rather than a separate CL1, and sits below the 4 to 5 MHz
        first planned.
      - noise bench (prints both poles and the noise bandwidth)
-     - Closed. The poles are 2.1 to 2.3 MHz (stage 1) and 1.9 to 2.2 MHz
-       (stage 2) with a noise bandwidth of 1.6 to 1.8 MHz on the
-       extracted core, and the noise estimate at 70 C is 46.8 to 50.0 e
-       against 70 e.
+     - Closed. The stage-1 pole is set by the load gates and the drawn
+       wiring: the poles are 3.9 to 4.4 MHz (stage 1) and 4.4 to 4.9 MHz
+       (stage 2) with a noise bandwidth of 3.4 to 3.7 MHz on the compact
+       extracted core, near the 4 to 5 MHz planned, and the noise
+       estimate at 70 C is 55.9 to 60.7 e against 70 e.
    * - R2
      - The bleeder leaves a 17 mV input range. A near-minimum pair puts
        11 to 16 % of pixels outside it during storage.
@@ -61,12 +62,13 @@ from `make layout-check` at commit df2a047 for its layout.
        fF.
      - `make storage-range` (300 samples at ss, 1.32 V, 0 C), cin_ff
        printed by every bench
-     - Closed. The stage-1 pair is 4 fingers of 0.6/0.8 um (1.92 um2)
-       and the stage-2 pair 3 fingers (1.44 um2). `make storage-range`
-       on the extracted core gave a largest imbalance of 0.36 of the
-       linear range for stage 1 and 0.70 for stage 2 over 300 samples,
-       so every sample is inside its range (at commit 21d92e4). Cin
-       (charge per volt of threshold) is 64.6 to 65.8 fF.
+     - Closed for the pair sizes, not rerun on the compact core. The
+       stage-1 pair is 4 fingers of 0.6/0.8 um (1.92 um2) and the
+       stage-2 pair 2 fingers of 0.9/0.8 um (1.44 um2). `make
+       storage-range` on the first extracted core gave a largest
+       imbalance of 0.36 of the linear range for stage 1 and 0.70 for
+       stage 2 over 300 samples (commit 21d92e4). Cin (charge per volt
+       of threshold) is 58.7 to 60.0 fF.
    * - R3
      - Miller capacitance at the stage-2 input cuts A12 below 50.
      - blocking
@@ -74,10 +76,10 @@ from `make layout-check` at commit df2a047 for its layout.
        counted as A1 a1 A2 a2.
      - gain bench (prints A1, a1, A2, a2), gain rows of both
        configurations
-     - Closed on the extracted core. div1 is 0.85 to 0.87 with Cc1 of
-       250 fF against the drawn wiring, and A12 is 54.2 to 90.3 over the
-       20 gain points, 54.2 in `signoff run signoff/garpix_core.toml`
-       too.
+     - Closed on the extracted core. div1 is 0.85 to 0.88 with Cc1 of
+       140 fF against the compact wiring, and A12 is 53.4 to 87.2 over
+       the 20 gain points, 53.4 in `signoff run
+       signoff/garpix_core.toml` too.
    * - R4
      - The latch offset grows when its inputs hang on Cc2 (charge
        sharing with the forming channel).
@@ -86,28 +88,31 @@ from `make layout-check` at commit df2a047 for its layout.
        in place through Cc2.
      - spread bench (reads the latch's own regeneration in place), and
        the model's latch-offset bench over 30 samples at every corner
-     - Closed. CL2 is 20 fF and the latch pair 1/1 um. The latch offset
-       in place, through Cc2 from a loaded stage 2, has a sigma of 5.9
-       to 6.1 mV, and the model's spread from it is 32.9 to 51.5 e
-       against the spread row's 32.6 to 52.4 e.
+     - Open again (R28). CL2 was removed on the compact core (R25),
+       and the latch pair is 1/1 um.
+       The latch offset in place, through Cc2 from a loaded stage 2, has
+       a sigma of 5.16 to 5.84 mV against the 5 mV the latch is sized
+       for, and the model's spread from it is 29.3 to 43.3 e against the
+       spread row's 29.6 to 43.9 e.
    * - R5
      - The latch load at the strobe lowers the Cc2 division.
      - major
      - A12 measured with the latch loaded as at the strobe.
      - gain bench (div2 with the latch on, div2_off beside it)
-     - Closed. div2 is 0.83 to 0.86 with the latch on and 0.88 to 0.90
-       off, with Cc2 of 150 fF and a 1/1 um latch pair.
+     - Closed. div2 is 0.86 to 0.89 with the latch on and 0.93 to 0.95
+       off, with Cc2 of 120 fF and a 1/1 um latch pair.
    * - R6
      - No bench measured the charge per volt of threshold, so every row
        ran near 600 e.
      - major
      - Every bench measures it in its own run and sets vstep from it.
      - cin_prelude in every bench, charge_gain bench
-     - Closed. Every bench prints cin_ff, 64.6 to 65.8 fF on the
+     - Closed. Every bench prints cin_ff, 58.7 to 60.0 fF on the compact
        extracted core, and sets vstep from it. The prelude takes the
-       input's own drift out of its probe (doc/failures.rst section
-       2.17), and the model then agrees with the transistors within 0.9
-       to 1.4 e at every corner.
+       input's own drift out of its probe and refuses a probe that moves
+       the input by less than 1 uV (doc/failures.rst sections 2.17 and
+       2.21). The model row reads 1.06 to 1.57 e, but it is not
+       independent of the transistors' run yet (R26).
    * - R7
      - The sequencer had no path to vthr and vtest.
      - major
@@ -116,22 +121,24 @@ from `make layout-check` at commit df2a047 for its layout.
      - function bench (sequencer in the loop through garpix_steps)
      - Closed. No wrong decision at any corner. The planted fault
        threshold_before_oos2 moves the threshold step to tick 9 and is
-       caught by the sequencer bench, whose phase check and step counts
-       both fail.
+       caught by the sequencer bench.
    * - R8
      - Gain at the 1.08 V, 70 C crossing falls to about 46.
      - blocking at a crossing
      - Levels near 0.45 V, tails for 0.12 V, pair VDS of at least 6 UT.
      - gain row at 1.08 V and 70 C of every corner, `make crossings`
-     - Closed for the gain. A12 is at least 54.2 at 1.08 V and 70 C at
-       every corner, and `make crossings` at commit 21d92e4 gave 57.5 to
-       90.3 at the crossings.
+     - Closed for the gain. A12 is at least 53.4 at 1.08 V and 70 C at
+       every corner, and `make crossings` at commit 19e5590 gave 56.1 to
+       86.8 at the crossings.
    * - R9
      - Converting test charge with the design Ct reads up to 10 % off.
      - major
      - ct_monitor, converted with its value at the corner.
      - testmode bench (prints the error with the design Ct beside it)
-     - Closed. Error 0.004 to 0.07 % with the monitor's Ct.
+     - Open in part (R27). The error with the monitor's Ct is 0.006 to
+       0.057 %, but the monitor and the pixel hold the same schematic
+       cap_cmim, so the row cannot fail until the input is drawn and
+       sampled with mismatch.
    * - R10
      - The settle figure could not fail, and stage 2 was too slow.
      - major
@@ -159,13 +166,14 @@ from `make layout-check` at commit df2a047 for its layout.
        pA at 70 C.
      - every bench (ideal current pulse), `make leakage` (0.1 pA and 1 pA
        on the input at ff_hot)
-     - Open for the pixel's own budget. 0.1 pA and 1 pA of dark current
-       at ff_hot move the threshold by -5.5 e and -55.3 e, within 0.4 e
-       of the charge they carry from the oos2 release to the strobe, and
-       the function bench still counts correctly at 1 pA. The input
-       pair's gate current is 0.59 pA at ff_hot and 0.88 pA at
-       ff_hot_low, against 0.1 pA (doc/failures.rst section 1.8), and it
-       is listed.
+     - Open for the pixel's own budget, not rerun on the compact core.
+       On the first core 0.1 pA and 1 pA of dark current at ff_hot moved
+       the threshold by -5.5 e and -55.3 e, within 0.4 e of the charge
+       they carry from the oos2 release to the strobe, and the function
+       bench still counted correctly at 1 pA (`make leakage` at commit
+       f181ab6). The input pair, unchanged since, has a gate current of
+       0.59 pA at ff_hot and 0.88 pA at ff_hot_low against 0.1 pA
+       (doc/failures.rst section 1.8), and it is listed.
    * - R13
      - At 1.08 V and 70 C the stage-1 pair kept 76 to 116 mV of VDS and
        A12 fell to 18, 28 and 50.
@@ -175,11 +183,11 @@ from `make layout-check` at commit df2a047 for its layout.
      - ff_hot_low and ss_hot_low corners, gain row at 20 points, pair
        VDS printed by the gain bench, `make headroom`
      - Closed for the gain, open for the headroom target. Pair VDS at
-       storage is 0.22 to 0.26 V at 1.08 V and 70 C without mismatch,
-       and mean less three sigma is 0.128 to 0.142 V in `make headroom`
-       on the extracted core at commit 21d92e4 (0.165 to 0.168 V on the
-       schematic at commit 73195e1), against the 6 UT (0.177 V) aimed
-       for, which is listed (doc/failures.rst section 1.10).
+       storage is 0.223 to 0.257 V at 1.08 V and 70 C without mismatch,
+       and mean less three sigma is 0.149 to 0.161 V in `make headroom`
+       on the compact extracted core at commit 19e5590, against the 6 UT
+       (0.177 V) aimed for, which is listed (doc/failures.rst section
+       1.10).
    * - R14
      - A 100 ke hit left a stage-1 output at the rail, and settling took
        1.6 to 2.0 us.
@@ -187,8 +195,8 @@ from `make layout-check` at commit df2a047 for its layout.
      - An eq phase from tick 0 to tick 1.
      - settle bench
      - Closed for the recovery. A hit's memory on the latch inputs at
-       the strobe is 0.25 mV on the schematic, about 1 e, against 2.3 mV
-       before the fix.
+       the strobe is 0.25 to 0.97 e at the five corners on the compact
+       extracted core.
    * - R15
      - The input leakage ramp read as settling at ff_hot.
      - major
@@ -204,7 +212,7 @@ from `make layout-check` at commit df2a047 for its layout.
        pair finger gated at vreset.
      - gain row at its 20 points
      - Closed. The bias has no loop, so it has no start-up or stability
-       bench. A12 is 54.2 to 90.3 at the 20 points, against 18 to 133 in
+       bench. A12 is 53.4 to 87.2 at the 20 points, against 18 to 133 in
        the first cut.
    * - R17
      - A secant on the latch-input differential cannot see the latch's
@@ -222,8 +230,9 @@ from `make layout-check` at commit df2a047 for its layout.
      - The latch-input noise is referred through the latch-input change
        per electron with vthr fixed.
      - noise bench (prints cin_ff and csig_ff)
-     - Closed. csig_ff is 76.7 to 78.0 fF and cin_ff 64.6 to 65.8 fF on
-       the extracted core, and the estimate uses csig_ff.
+     - Closed. csig_ff is 67.2 to 67.4 fF and cin_ff 58.8 to 59.7 fF in
+       the noise bench on the compact extracted core, and the estimate
+       uses csig_ff.
    * - R19
      - A spread judged on the schematic misses the layout's loss of A12.
      - major
@@ -234,7 +243,7 @@ from `make layout-check` at commit df2a047 for its layout.
      - Closed. The note of `signoff run signoff/garpix.toml` names only
        garpix_steps, garpix_bias, garpix_drivers, garpix_input and
        ct_monitor as simulated from their netlists. The spread row on
-       the extracted core is 32.6 to 52.4 e against 80 e.
+       the extracted core is 29.6 to 43.9 e against 80 e.
    * - R20
      - A sum of phase times can pass while the sequencer gives oos2 only
        0.4 us.
@@ -263,9 +272,10 @@ from `make layout-check` at commit df2a047 for its layout.
        within about 50 mV of balance during a hit, and eq shorts the
        outputs for the first tick.
      - settle bench (watches the bias lines and the stage outputs)
-     - Closed for the memory of the hit. The clamps hold each stage's
-       outputs within about 0.3 V of each other, so no node reaches a
-       rail, and the bias lines are inside their band by 0.6 to 0.7 us.
+     - Closed for the memory of the hit. In the hit cycle the clamps
+       hold each stage's outputs within 0.26 to 0.39 V of each other, no
+       output leaves 0.19 to 0.87 V, and the bias lines are inside their
+       band by 0.16 to 0.63 us (ibias) and 0.17 to 0.24 us (vbp).
    * - R23
      - With a tracking tail, ss at 1.08 V and 70 C loses headroom, about
        3.6 UT and A12 near 40.
@@ -274,10 +284,10 @@ from `make layout-check` at commit df2a047 for its layout.
        levels moved or the pair lengthened if needed.
      - gain row at ss_hot_low, `make headroom`
      - Open for the headroom target. The gain row holds at ss_hot_low
-       (59.1 at 1.08 V and 70 C). At the two low-supply hot corners mean
-       less three sigma of the pair VDS is 0.141 to 0.142 V in stage 1
-       and 0.128 to 0.139 V in stage 2 on the extracted core (`make
-       headroom` at commit 21d92e4) against 0.177 V.
+       (55.8 at 1.08 V and 70 C). At the two low-supply hot corners mean
+       less three sigma of the pair VDS is 0.149 to 0.150 V in stage 1
+       and 0.152 to 0.161 V in stage 2 on the compact extracted core
+       (`make headroom` at commit 19e5590) against 0.177 V.
    * - R24
      - A reference taken after an empty cycle with the same phases
        cancels the cycle's own settling.

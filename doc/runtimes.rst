@@ -130,12 +130,12 @@ a limit of 2 e, where the largest difference was 0.94 e at commit 21d92e4.
 4 Continuous integration
 ========================
 
-`.ci/run` on a clean clone of commit 54708b3, with an empty HOME, took 1191 s
-(19.9 minutes) on this 8-core machine on 2026-12-22, with no other run on the
-machine. The tests of the project's own code took 19 s, the spec check of
-signoff/garpix.toml 979 s and its three planted faults 138 s, and
+`.ci/run` on a clean clone of commit 25f4aee, with an empty HOME, took 1201 s
+(20.0 minutes) on this 8-core machine on 2026-12-22, with no other run on the
+machine. The tests of the project's own code took 16 s, the spec check of
+signoff/garpix.toml 999 s and its three planted faults 130 s, and
 signoff/garpix_core.toml with its DRC, LVS, extracted gain row and fault about
-60 s. The run is within the 30 minutes aimed for on this machine. The CI run
+60 s. An earlier run on a clean clone of commit 54708b3 took 1191 s. The run is within the 30 minutes aimed for on this machine. The CI run
 of commit d60402e before it took 2823 s on its own machine and failed; the
 settle_tau bench and the compact core are in both.
 
