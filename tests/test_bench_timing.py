@@ -2,6 +2,7 @@
 # test_bench_timing.py : settle and function bench measures on stand-ins
 # ==============================================================================
 
+import collections
 import functools
 import math
 import re
@@ -28,6 +29,7 @@ def plain_params(path):
 
 TICKS = plain_params(BENCH / "settle_phases.spice")
 TAU_TIMING = plain_params(BENCH / "settle_tau_measure.spice")
+SETTLE_FIXTURE = plain_params(CASES / "settle_fixture.spice")
 
 EDGE_S = 2e-9
 STEP_S = 2e-9
@@ -45,6 +47,20 @@ EXTRA_S = 2 * STRETCH_S - (RELEASE_OOS2_S - RELEASE_RST_S)
 STROBE_US = 9.8
 READ_S = STROBE_US * 1e-6 - 4e-9
 
+COUPLING_F = 200e-15
+STAGE_TWO_F = 20e-15
+SWITCH_ON_V = 0.65
+SWITCH_OFF_V = 0.55
+
+CYCLE_S = TICKS["tc"]
+HOLD_S = 5e-6
+FIT_FROM_S = 3e-6
+FIT_TO_S = 4.9e-6
+HELD_READ_S = HOLD_S + READ_S - RELEASE_OOS2_S
+LATCH_SHARE = 100e-15 / 110e-15
+STORE_F = 1e-12
+AGREEMENT_V = 1e-5
+
 TAU_GRID_S = 2e-9
 TAU_PULSE_S = 40e-9
 TAU_LEAST_POINTS = 20
@@ -55,6 +71,8 @@ CLOSED_SCALE_US = 4
 CIN_TOLERANCE = 0.001
 COUNT_TOLERANCE = 1e-6
 ELECTRON_TOLERANCE_E = 0.05
+STORED_TOLERANCE = 0.002
+SETTLED_SHARE_PCT = 0.01
 TAU_TOLERANCE = 0.02
 RESISTANCE_TOLERANCE = 0.005
 
@@ -66,10 +84,14 @@ SLOPE = re.compile(r"^set probe_slope_value = (\S+)$", re.MULTILINE)
 # The input and stage-1 outputs of settle_core.spice are integrated here from
 # the cycle start, after a hit and after an empty cycle, at the deck's own rst
 # release where it sets one, with exact exponential
-# steps of 50 ps. Stage 2 has a gain of zero until its input is released, so
-# its outputs only recover from the eq tick. In the long phases every node of
-# these decks settles to its level (the input to vreset), and to ground in the
-# eq phase. A node's time is the last 2 ns grid point outside 0.1 % of either.
+# steps of 50 ps. Stage 2 starts from the charge that the first cycle left on
+# its floating inputs, the threshold step through cthr and the hit through
+# Cc1. That charge still follows thr, oos1 and stage 1 until oos1 closes the
+# storage switches, 1.08 ns into the cycle, and stage 2 then sees no input up
+# to the end of the model, so its outputs only recover from the eq tick. In
+# the long phases every node of these decks settles to its level (the input
+# to vreset), and to ground in the eq phase. A node's time is the last 2 ns
+# grid point outside 0.1 % of either.
 
 def phase_level(time, fall, vdd):
     # high from the cycle start until fall, with 2 ns edges
@@ -86,8 +108,8 @@ def stand_in_outputs(p):
     return {
         "o1p": (p["level1p"], p["gain1p"], p["tau1p"], p["eq1_on"]),
         "o1n": (p["level1n"], p["gain1n"], p["tau1n"], p["eq1_on"]),
-        "o2p": (p["level2p"], 0.0, p["tau2"], p["eq2_on"]),
-        "o2n": (p["level2n"], 0.0, p["tau2"], p["eq2_on"]),
+        "o2p": (p["level2p"], p["gain2p"], p["tau2"], p["eq2_on"]),
+        "o2n": (p["level2n"], p["gain2n"], p["tau2"], p["eq2_on"]),
     }
 
 
@@ -98,8 +120,32 @@ def integrate(deck, hit):
     clamp = lambda value: max(0.0, min(vdd, value))
     release_rst = p.get("tick_rst", RELEASE_RST_S)
     vin = VRESET + (FULL_SCALE_E * QE / p["cin"] if hit else 0.0)
-    state = {name: clamp(level + gain * (vin - VRESET))
-             for name, (level, gain, _, _) in outputs.items()}
+    cthr, cinj = SETTLE_FIXTURE["cthr"], p["cinj"]
+    positive_f = COUPLING_F + STAGE_TWO_F + cinj + cthr
+    negative_f = COUPLING_F + STAGE_TWO_F
+    closing_s = EDGE_S * SWITCH_ON_V / vdd
+
+    # stage-2 inputs left by the first cycle
+    start = {name: clamp(level + gain * (vin - VRESET))
+             for name, (level, gain, _, _) in outputs.items() if name.startswith("o1")}
+    left_p = (COUPLING_F * (start["o1p"] - p["level1p"]) + cthr * vdd
+              - cinj * SWITCH_OFF_V) / positive_f
+    left_n = COUPLING_F * (start["o1n"] - p["level1n"]) / negative_f
+
+    def stage_two_input(time):
+        # i2p - i2n until the storage switches close
+        if time >= closing_s:
+            return 0.0
+        line = vdd * time / EDGE_S
+        moved_p = (COUPLING_F * (state["o1p"] - start["o1p"]) + cthr * (line - vdd)
+                   + cinj * line) / positive_f
+        moved_n = COUPLING_F * (state["o1n"] - start["o1n"]) / negative_f
+        return left_p + moved_p - left_n - moved_n
+
+    state = dict(start)
+    for name in ("o2p", "o2n"):
+        level, gain, _, _ = outputs[name]
+        state[name] = clamp(level + gain * (left_p - left_n))
     traces = {name: [] for name in ["in", *outputs]}
     per_point = round(STEP_S / MODEL_STEP_S)
     for index in range(round(MODEL_STOP_S / MODEL_STEP_S) + 1):
@@ -111,8 +157,10 @@ def integrate(deck, hit):
         rate = phase_level(time, release_rst, vdd) / vdd / p["input_tau"]
         vin = VRESET + (vin - VRESET) * math.exp(-rate * MODEL_STEP_S)
         eq = phase_level(time, RELEASE_EQ_S, vdd)
+        drive = {"o1p": vin - VRESET, "o1n": vin - VRESET}
+        drive["o2p"] = drive["o2n"] = stage_two_input(time)
         for name, (level, gain, tau, eq_on) in outputs.items():
-            target = (1 - eq_on * eq / vdd) * clamp(level + gain * (vin - VRESET))
+            target = (1 - eq_on * eq / vdd) * clamp(level + gain * drive[name])
             state[name] = target + (state[name] - target) * math.exp(-MODEL_STEP_S / tau)
     return traces
 
@@ -171,6 +219,58 @@ def strobe_errors_e(deck):
     # settle_memory_e and settle_residue_e
     hit, empty, long, per_electron = strobe_readings(deck)
     return (hit - empty) / per_electron, (hit - long) / per_electron
+
+
+# ------------------------------------------------------------------------------
+# Stored-error stand-ins
+# ------------------------------------------------------------------------------
+# In settle_stored_core.spice, o2p - o2n is gain2 times the input against the
+# threshold since the oos1 storage, plus a disturbance that decays from the
+# middle of the oos1 edge. The first cycle ends on the threshold step, the hit
+# and its drift, and the held cycle settles on the drift line of its own oos1
+# release, so the step holds the drift of the 9 us from the real release to
+# the cycle start. The latch inputs keep o2p - o2n through Cc2 from the
+# moment the oos2 switches open.
+
+STORED_FIGURES = ["settle_stored_pct", "settle_stored_us",
+                  "settle_stored_hit_pct", "settle_stored_empty_pct",
+                  "settle_stored_hit_us", "settle_stored_empty_us",
+                  "settle_step_hit_mv", "settle_step_empty_mv",
+                  "settle_stored_hit_e", "settle_stored_empty_e"]
+
+CASE_HITS = (("hit", True), ("empty", False))
+
+StoredCase = collections.namedtuple("StoredCase", "step share late latch")
+
+
+def reset_step(deck, hit):
+    p = settings(deck)
+    signal = FULL_SCALE_E * QE / p["cin"] if hit else 0.0
+    return p["gain2"] * (signal - p["thr_v"] + p["drift"] * (CYCLE_S - RELEASE_OOS2_S))
+
+
+def stored_case(deck, hit):
+    # reset step (V), stored share (%), last time outside (s) and latch-input
+    # error against the held cycle (V)
+    p = settings(deck)
+    amplitude, tau = (p["dist_hit"], p["tau_hit"]) if hit else (p["dist_empty"], p["tau_empty"])
+    release = RELEASE_OOS1_S + EDGE_S / 2
+    opening = EDGE_S * (1 - SWITCH_OFF_V / p["vdd"])
+
+    def disturbance(time):
+        return amplitude * math.exp(-(time - release) / tau)
+
+    step = reset_step(deck, hit)
+    share = 100 * disturbance(RELEASE_OOS2_S) / step
+    crossing = release + tau * math.log(abs(amplitude) / (BAND * abs(step)))
+    late = (math.ceil(crossing / STEP_S) - 1) * STEP_S
+    real = disturbance(READ_S) - disturbance(RELEASE_OOS2_S + opening)
+    held = disturbance(HELD_READ_S) - disturbance(HOLD_S + opening)
+    return StoredCase(step, share, late, LATCH_SHARE * (real - held))
+
+
+def probe_per_electron(deck):
+    return float(SLOPE.search((CASES / deck).read_text()).group(1)) * QE
 
 
 # ------------------------------------------------------------------------------
@@ -323,6 +423,37 @@ class TestSettle(StandInChecks, unittest.TestCase):
     def test_stage_one_unsettled_at_oos2(self):
         self.check_stored_error("settle_cl1_slow.sp", "o1p")
 
+    def test_reset_step(self):
+        # The held cycle settles at the stage-2 levels, and stage 2 has settled
+        # long before oos2, so nothing is stored and both reads agree.
+        for deck in self.KNOWN:
+            p = settings(deck)
+            run = run_deck(deck)
+            for case, hit in CASE_HITS:
+                traces = integrate(deck, hit)
+                start = traces["o2p"][0] - traces["o2n"][0]
+                expected_mv = (start - (p["level2p"] - p["level2n"])) * 1e3
+                with self.subTest(deck=deck, case=case):
+                    self.assertLess(abs(run.value(f"settle_step_{case}_mv") / expected_mv - 1),
+                                    STORED_TOLERANCE)
+                    self.assertAlmostEqual(run.value(f"settle_stored_{case}_pct"), 0,
+                                           delta=SETTLED_SHARE_PCT)
+                    self.assertAlmostEqual(run.value(f"settle_stored_{case}_e"), 0,
+                                           delta=ELECTRON_TOLERANCE_E)
+
+    def test_threshold_step_strength(self):
+        # case strength
+        # The threshold step alone leaves 100 mV, and the hit of
+        # settle_memory.sp drives stage 2 to the rails. A latch read of the
+        # held cycle at the real read time, with its oos2 still closed, would
+        # miss by the threshold step on lp - ln.
+        p = settings("settle_memory.sp")
+        empty, hit = integrate("settle_memory.sp", False), integrate("settle_memory.sp", True)
+        threshold_v = empty["o2p"][0] - empty["o2n"][0] - (p["level2p"] - p["level2n"])
+        self.assertGreater(threshold_v, 0.09)
+        self.assertEqual(hit["o2p"][0] - hit["o2n"][0], p["vdd"])
+        self.assertGreater(threshold_v * LATCH_SHARE / probe_per_electron("settle_memory.sp"), 100)
+
     def test_no_full_scale_hit(self):
         self.assert_failed(run_deck("settle_no_hit.sp"), "settle_us")
 
@@ -366,12 +497,190 @@ class TestSettleElectrons(StandInChecks, unittest.TestCase):
         self.assertGreater(strobe_errors_e("settle_strobe_error.sp")[0], 0)
         self.assertLess(strobe_errors_e("settle_strobe_inverted.sp")[0], 0)
 
+    def test_stored_error_cancels(self):
+        # lp - ln grows at the same rate from each cycle's own oos2 release,
+        # so the held cycle read at its own time holds what the real one does.
+        for deck in self.DECKS:
+            run = run_deck(deck)
+            for name in ("settle_stored_hit_e", "settle_stored_empty_e"):
+                with self.subTest(deck=deck, name=name):
+                    self.assertAlmostEqual(run.value(name), 0, delta=ELECTRON_TOLERANCE_E)
+
+    def test_stored_error_strength(self):
+        # case strength
+        # The held cycle still has oos2 closed at the real read time, so a
+        # read there would take the whole growth, over 10 e in each case.
+        for deck in self.DECKS:
+            with self.subTest(deck=deck):
+                hit, empty, _, per_electron = strobe_readings(deck)
+                self.assertGreater(min(abs(hit), abs(empty)) / abs(per_electron), 10)
+
     def test_missing_slope(self):
         for deck in ("settle_strobe_no_slope.sp", "settle_strobe_nan_slope.sp"):
             run = run_deck(deck)
             for name in ("settle_memory_e", "settle_residue_e"):
                 with self.subTest(deck=deck, name=name):
                     self.assert_failed(run, name)
+
+
+# ------------------------------------------------------------------------------
+# Error stored at the oos2 release
+# ------------------------------------------------------------------------------
+
+class TestSettleStored(StandInChecks, unittest.TestCase):
+
+    ORDERS = ["settle_stored_hit_larger.sp", "settle_stored_empty_larger.sp"]
+    DECKS = ORDERS + ["settle_stored_drift.sp"]
+
+    def assert_ratio(self, run, name, expected):
+        measured = run.value(name)
+        self.assertLess(abs(measured / expected - 1), STORED_TOLERANCE,
+                        f"{run.deck} {name}: {measured} against {expected}")
+
+    def test_steps(self):
+        for deck in self.DECKS:
+            run = run_deck(deck)
+            for case, hit in CASE_HITS:
+                with self.subTest(deck=deck, case=case):
+                    self.assert_ratio(run, f"settle_step_{case}_mv", stored_case(deck, hit).step * 1e3)
+
+    def test_shares(self):
+        for deck in self.DECKS:
+            run = run_deck(deck)
+            for case, hit in CASE_HITS:
+                with self.subTest(deck=deck, case=case):
+                    self.assert_ratio(run, f"settle_stored_{case}_pct", stored_case(deck, hit).share)
+
+    def test_times(self):
+        for deck in self.DECKS:
+            run = run_deck(deck)
+            for case, hit in CASE_HITS:
+                with self.subTest(deck=deck, case=case):
+                    measured_s = run.value(f"settle_stored_{case}_us") * 1e-6
+                    self.assertLessEqual(abs(measured_s - stored_case(deck, hit).late),
+                                         STEP_S + 0.5e-9)
+
+    def test_worst_case(self):
+        for deck in self.DECKS:
+            run = run_deck(deck)
+            cases = [stored_case(deck, hit) for _, hit in CASE_HITS]
+            with self.subTest(deck=deck):
+                self.assert_ratio(run, "settle_stored_pct", max(abs(case.share) for case in cases))
+                self.assertLessEqual(abs(run.value("settle_stored_us") * 1e-6
+                                         - max(case.late for case in cases)), STEP_S + 0.5e-9)
+
+    def test_worst_in_both_orders(self):
+        # case strength
+        # The hit stores the larger share in the first deck and the empty
+        # cycle in the second, by over a third, and the other case settles
+        # later in each, by over 10 grid steps. A worst figure that kept one
+        # case, or took both from the case with the larger share, misses.
+        for deck, larger in zip(self.ORDERS, (True, False)):
+            with self.subTest(deck=deck):
+                first, second = stored_case(deck, larger), stored_case(deck, not larger)
+                self.assertGreater(abs(first.share), 1.3 * abs(second.share))
+                self.assertGreater(second.late - first.late, 10 * STEP_S)
+                run = run_deck(deck)
+                larger_case, later_case = ("hit", "empty") if larger else ("empty", "hit")
+                self.assert_ratio(run, "settle_stored_pct",
+                                  abs(run.value(f"settle_stored_{larger_case}_pct")))
+                self.assertEqual(run.value("settle_stored_us"),
+                                 run.value(f"settle_stored_{later_case}_us"))
+
+    def test_known_answer_strength(self):
+        # case strength
+        # Each deck has a reset step of each sign, and the two order decks
+        # hold shares of both signs, so a lost sign or one case's step used
+        # for the other misses. The disturbance is under 1e-6 of the step when
+        # the fit window opens, so the fitted line is the drift alone. A step
+        # read 2 ns into the cycle, once thr has fallen, loses the threshold
+        # step of the empty cycle.
+        for deck in self.DECKS:
+            p = settings(deck)
+            hit, empty = stored_case(deck, True), stored_case(deck, False)
+            with self.subTest(deck=deck):
+                self.assertLess(hit.step * empty.step, 0)
+                self.assertGreater(abs(p["gain2"] * p["thr_v"]), 0.5 * abs(empty.step))
+                for case, amplitude, tau in ((hit, p["dist_hit"], p["tau_hit"]),
+                                             (empty, p["dist_empty"], p["tau_empty"])):
+                    remaining = amplitude * math.exp(-(FIT_FROM_S - RELEASE_OOS1_S) / tau)
+                    self.assertLess(abs(remaining / case.step), 1e-6)
+        signs = {math.copysign(1, stored_case(deck, hit).share)
+                 for deck in self.ORDERS for _, hit in CASE_HITS}
+        self.assertEqual(signs, {-1.0, 1.0})
+
+    def test_drift_line(self):
+        # case strength
+        # From the real release to the middle of the fit window the drift
+        # moves o2p - o2n by over 100 times the tolerance on each share, so a
+        # settled state without the line's slope would miss. The line read at
+        # the cycle start instead of the real release misses by over twice
+        # the tolerance on each step.
+        p = settings("settle_stored_drift.sp")
+        ramp = p["gain2"] * p["drift"]
+        middle = (FIT_FROM_S + FIT_TO_S) / 2
+        for case, hit in CASE_HITS:
+            with self.subTest(case=case):
+                stored = stored_case("settle_stored_drift.sp", hit)
+                shift_pct = 100 * ramp * (middle - RELEASE_OOS2_S) / stored.step
+                self.assertGreater(abs(shift_pct), 100 * STORED_TOLERANCE * abs(stored.share))
+                self.assertGreater(abs(ramp * RELEASE_OOS2_S), 2 * STORED_TOLERANCE * abs(stored.step))
+
+    def test_electrons(self):
+        for deck in self.DECKS:
+            run = run_deck(deck)
+            for case, hit in CASE_HITS:
+                with self.subTest(deck=deck, case=case):
+                    expected = stored_case(deck, hit).latch / probe_per_electron(deck)
+                    self.assertAlmostEqual(run.value(f"settle_stored_{case}_e"), expected,
+                                           delta=ELECTRON_TOLERANCE_E)
+
+    def test_electron_strength(self):
+        # case strength
+        # The figures have both signs, one deck has a negative probe slope,
+        # and each is over 2 e. The held cycle still has oos2 closed at the
+        # real read time, so a read there would miss by the threshold step on
+        # lp - ln, over 100 e.
+        signs = set()
+        for deck in self.DECKS:
+            p = settings(deck)
+            per_electron = probe_per_electron(deck)
+            for _, hit in CASE_HITS:
+                figure = stored_case(deck, hit).latch / per_electron
+                self.assertGreater(abs(figure), 2)
+                signs.add(math.copysign(1, figure))
+            self.assertGreater(abs(p["gain2"] * p["thr_v"] * LATCH_SHARE / per_electron), 100)
+        self.assertEqual(signs, {-1.0, 1.0})
+        self.assertLess(probe_per_electron("settle_stored_empty_larger.sp"), 0)
+
+    def test_held_run_leaves_early(self):
+        # case strength
+        # The early line moves o2p - o2n far beyond the agreement asked at the
+        # real release.
+        p = settings("settle_stored_early.sp")
+        self.assertGreater(abs(p["gain2"] * p["q_early"] / STORE_F), 100 * AGREEMENT_V)
+        run = run_deck("settle_stored_early.sp")
+        for name in STORED_FIGURES:
+            with self.subTest(name=name):
+                self.assert_failed(run, name)
+        self.assertNotEqual(finite_values(run, "settle_us"), [])
+
+    def test_held_run_stopped(self):
+        run = run_deck("settle_stored_stopped.sp")
+        for name in STORED_FIGURES:
+            with self.subTest(name=name):
+                self.assert_failed(run, name)
+
+    def test_no_reset_step(self):
+        # case strength
+        # Only the hit cycle has a step.
+        self.assertEqual(reset_step("settle_stored_no_step.sp", False), 0)
+        self.assertGreater(abs(reset_step("settle_stored_no_step.sp", True)), 0.1)
+        run = run_deck("settle_stored_no_step.sp")
+        for name in STORED_FIGURES:
+            with self.subTest(name=name):
+                self.assert_failed(run, name)
+        self.assertNotEqual(finite_values(run, "settle_us"), [])
 
 
 # ------------------------------------------------------------------------------

@@ -6,10 +6,12 @@
 * rst with the time constant input_tau and leaks at drift (V/s). Each stage
 * output is an ideal buffer of an RC that follows its target, which eq pulls
 * to ground. The storage capacitors have the pixel's values, the switches are
-* ideal, and cinj couples the oos1 line into i2p alone. The deck sets vdd, cin,
-* input_tau, drift and sensor_on, and includes a standin_core, normally the
-* one of settle_core.spice with its stage values. Behavioural sources are for
-* tests only.
+* ideal, and cinj couples the oos1 line into i2p alone. The threshold line thr
+* couples into i2p through cthr, so its step after the oos2 release leaves
+* o2p - o2n off its reset state until the next cycle starts. The deck sets
+* vdd, cin, input_tau, drift and sensor_on, and includes a standin_core,
+* normally the one of settle_core.spice with its stage values. Behavioural
+* sources are for tests only.
 
 .options method=gear reltol=1e-4
 
@@ -18,6 +20,7 @@
 .param qsig   = 0
 .param tsig   = 3u
 .param rout   = 1k
+.param cthr   = 4.7f
 
 .model store_switch sw vt=0.6 vh=0.05 ron=100 roff=1e15
 
@@ -41,14 +44,14 @@ ebuffer out    vss   inner vss 1
 * Between resets the input is held through 1 Pohm only, a time constant of
 * 100 s, so the hit charge stays on it.
 
-.subckt standin_pixel in vreset vcm vcml rst eq oos1 oos2 hit vss
+.subckt standin_pixel in vreset vcm vcml rst eq oos1 oos2 thr hit vss
 breset  in    vreset I = v(rst) / {vdd} * (v(in) - v(vreset)) * {cin / input_tau}
 cin     in    vss    {cin}
 rhold   in    vreset 1e15
 ileak   vss   in     {drift * cin}
 bhit    hit   vss    V = {vdd} * (0.5 + 0.5 * tanh((abs(v(in) - v(vreset)) - 50m) / 5m))
 vvbp    vbp   vss    0.75
-xcore   in vreset vcm vcml eq oos1 oos2 vss standin_core
+xcore   in vreset vcm vcml eq oos1 oos2 thr vss standin_core
 .ends standin_pixel
 
 * ------------------------------------------------------------------------------
@@ -63,4 +66,4 @@ vibias   ibias    0 0.4
 
 isensor  0 in pulse(0 {sensor_on * qsig / 2u} {tsig} 10n 10n {2u - 10n} 1)
 
-xdut     in vreset vcm vcml rst eq oos1 oos2 hit 0 standin_pixel
+xdut     in vreset vcm vcml rst eq oos1 oos2 thr hit 0 standin_pixel

@@ -6,13 +6,22 @@
 * microsecond. mem holds the peak of the input above vreset since time zero,
 * and closed is the time in microseconds that oos1 has been closed since time
 * zero, so the hit, the empty and the long-phase cycles each give a closed
-* form. Behavioural sources are for tests only.
+* form. Stage 2 sees only the threshold line, which couples into its stored
+* input as in settle_core.spice and leaves the reset a step to remove.
+* Behavioural sources are for tests only.
 
-.subckt standin_core in vreset vcm vcml eq oos1 oos2 vss
-xo1p o1p in vreset eq vss standin_output level=0.60 gain=0 tau=10n eq_on=1
-xo1n o1n in vreset eq vss standin_output level=0.55 gain=0 tau=10n eq_on=1
-xo2p o2p in vreset eq vss standin_output level=0.50 gain=0 tau=10n eq_on=1
-xo2n o2n in vreset eq vss standin_output level=0.55 gain=0 tau=10n eq_on=1
+.subckt standin_core in vreset vcm vcml eq oos1 oos2 thr vss
+xo1p o1p in  vreset eq vss standin_output level=0.60 gain=0  tau=10n eq_on=1
+xo1n o1n in  vreset eq vss standin_output level=0.55 gain=0  tau=10n eq_on=1
+cc1p o1p i2p 200f
+cc1n o1n i2n 200f
+cs2p i2p vss 20f
+cs2n i2n vss 20f
+s1p  i2p vcm oos1 vss store_switch
+s1n  i2n vcm oos1 vss store_switch
+cthr thr i2p {cthr}
+xo2p o2p i2p i2n   eq vss standin_output level=0.50 gain=2  tau=10n eq_on=1
+xo2n o2n i2p i2n   eq vss standin_output level=0.55 gain=-2 tau=10n eq_on=1
 
 * peak of the input
 bpeak   vss    mem    I = 1m * max(0, v(in) - v(vreset) - v(mem))
