@@ -867,6 +867,18 @@ class Core:
         y_shield = self.buses["bottom"](1)
         feeds["vss"] = [("m1", sub0), ("m4", self.board.point("sub2/t")[1]), ("m2", rail), ("m4", y_shield)]
         nets["vss"] += [("m4", (TRUNK["vss"], y_shield), (A, y_shield))]
+        # Every oos1 release kicks vbp and vbn by what oos1a couples to them
+        # beyond oos1b. Grounded Metal3 lines on both sides of the oos1 trunks
+        # give both phases the same neighbours where they cross the bias
+        # feeds, and the outer one goes on between the vbn and vbp buses. A
+        # grounded Metal2 line keeps the oos1a feed off the stage-2 tail.
+        y_bias, y_feeds = self.buses["bottom"](0), self.y1 + EXIT
+        x_guards = (TRUNK["eqa"], 2 * TRUNK["oos1b"] - TRUNK["oos1a"])
+        for x_guard in x_guards:
+            nets["vss"] += [("m3", (x_guard, y_shield), (x_guard, y_feeds + 3.3)), ("via", "m3", "m4", (x_guard, y_shield))]
+        nets["vss"] += [("m3", (x_guards[1], y_bias), (A, y_bias)),
+                        ("m2", (TRUNK["vss"], y_feeds + 3.9), (self.X(TAIL_U), y_feeds + 3.9)),
+                        ("via", "m2", "m3", (TRUNK["vss"], y_feeds + 3.9))]
         nets["vss"] += [("m4", "sub2/t", (TRUNK["vss"], "sub2/t")),
                         ("m2", (TRUNK["vss"], rail), (A - 1.0, rail)),
                         ("via", "m1", "m2", ("sub4/t", rail)),
