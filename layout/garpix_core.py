@@ -690,6 +690,12 @@ class Core:
             anchors["nw" + k] = tap(kit, left, "ntap1", 1.0, X(9.6), y + EXIT + 0.35)
             left.box("nwell", X(9.9), y + EXIT + 0.04, X(7.04), y + EXIT + 1.66)
 
+        # charge dummies of the stage-1 switches, beyond the well tap, both strips on the storage line
+        taps, y = {"d": 0.35, "s": 0.35}, self.y1 + EXIT + 0.35
+        anchors["dp1"] = fet(kit, left, "pmos", *sizes["xd1np"], X(10.3), y, "R0", "r", taps=taps)
+        anchors["dn1"] = fet(kit, left, "nmos", *sizes["xd1nn"], X(11.9), y, "R0", "r", taps=taps)
+        left.box("nwell", X(11.45), y - 0.31, X(9.9), y + 1.31)
+
         # bleeders and loads beside the capacitors, their drains level with the top of the plate
         for k, bleeder, load, yt in (("1", "xstage1.xbldn", "xstage1.xloadn", self.y1),
                                       ("2", "xstage2.xbldp", "xstage2.xloadp", self.y2)):
@@ -783,6 +789,8 @@ class Core:
             nets["store" + k] = [("m2", f"sp{k}/d0", f"sn{k}/d0", cap_name + "/plus"),
                                  ("via", "m1", "m2", f"sn{k}/d0"),
                                  ("m4", cap_name + "/plus", (q + "lb/g", cap_name + "/plus"), q + "lb/g")]
+        nets["store1"] += [("m2", "dn1/s0", "dn1/d0", "dp1/s0", "dp1/d0", "sp1/d0"),
+                           *[("via", "m1", "m2", name) for name in ("dn1/d0", "dp1/s0", "dp1/d0")]]
 
         # switch sources and gates
         for k, source, on, off in (("1", "vcm", "oos1a", "oos1b"), ("2", "vcml", "oos2a", "oos2b")):
@@ -792,6 +800,11 @@ class Core:
             nets[off] = [("m2", f"sp{k}/g", (f"sp{k}/g", y + EXIT + 2.7), (TRUNK[off], y + EXIT + 2.7))]
             feeds[source] = [("m4", self.board.point(f"sn{k}/s0")[1])]
             feeds[on], feeds[off] = [("m2", y + EXIT + 3.3)], [("m2", y + EXIT + 2.7)]
+
+        # The dummy gates rise on Metal1 under the vdd feed of the well tap.
+        for name, phase, rise in (("dp1", "oos1a", 3.3), ("dn1", "oos1b", 2.7)):
+            nets[phase] += [("m1", name + "/g", (name + "/g", self.y1 + EXIT + rise)),
+                            ("via", "m1", "m2", (name + "/g", self.y1 + EXIT + rise))]
 
         # latch input pair
         x_lower, x_upper = self.outer("3", "lower"), self.outer("3", "upper")
