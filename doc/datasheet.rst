@@ -26,7 +26,8 @@ they track the real tail current at every corner. Offsets are removed by
 output-offset storage. During reset each stage's output offset is stored on
 series capacitors (Cc1 of 140 fF, Cc2 of 120 fF), and the input reset opens
 before the storage switches, so its kTC noise and charge injection are stored
-and cancelled. The threshold is then applied as a voltage step on the stage-1
+and cancelled. Dummies beside the stage-1 storage switches take back their
+channel charge, so the oos1 release leaves the floating input still. The threshold is then applied as a voltage step on the stage-1
 reference input. Clamp diodes between the outputs of each stage keep a large
 hit away from the rails, and an equalizer switch shorts the outputs for the
 first tick of every cycle.
@@ -53,8 +54,8 @@ circuit/.
      - StrongARM with a 1/1 um input pair, precharge, NAND SR latch, buffer
      - dynamic
    * - garpix_core
-     - both stages, Cc1, Cc2, storage and equalizer switches, clamps,
-       latch. The drawn cell.
+     - both stages, Cc1, Cc2, storage and equalizer switches, charge
+       dummies of the stage-1 switches, clamps, latch. The drawn cell.
      - 4.0 uA
    * - garpix_bias
      - NMOS diode of four tail units on ibias, replica tail and input
@@ -205,9 +206,10 @@ process, and the noise row at 70 C.
 
 The table below gives each row at each corner, with the core extracted from
 its layout and the bias, drivers, input and selectors from their schematics.
-The figures come from `make signoff` on 2026-12-22 at commit 19e5590, which
-is the sign-off run. The compact core was designed on its schematic with the
-wiring estimated as capacitors, and only the extracted figures are given here.
+The figures come from `.ci/run` on a clean clone of commit 0175da1 on
+2026-12-23, which is the sign-off run. The compact core was designed on its
+schematic with the wiring estimated as capacitors, and only the extracted
+figures are given here.
 
 .. list-table::
    :header-rows: 1
@@ -222,40 +224,54 @@ wiring estimated as capacitors, and only the extracted figures are given here.
      - ss_hot_low
    * - Threshold spread at 500 e, sigma of 30 samples (e)
      - at most 80
-     - 29.7
-     - 29.6
-     - 32.1
-     - 43.9
-     - 39.0
+     - 33.6
+     - 33.8
+     - 36.2
+     - 49.8
+     - 43.8
    * - Input-referred noise at 70 C, estimate (e)
      - at most 70
-     - 58.3
-     - 60.7
-     - 55.9
-     - 59.8
-     - 60.7
+     - 58.0
+     - 60.4
+     - 55.7
+     - 59.5
+     - 60.4
    * - Gain A12 at the decision, worst of 4 points
      - at least 50
-     - 54.8
-     - 55.8
-     - 53.4
-     - 53.4
-     - 55.8
-   * - Reset and offset sampling settled to 0.1 % (us)
+     - 53.5
+     - 54.5
+     - 52.1
+     - 52.1
+     - 54.5
+   * - Reset and offset sampling settled to 0.1 % (us), band of each node
      - at most 1
      - 0.998
      - 0.998
      - 0.998
      - 0.998
-     - 0.998
+     - 0.746
+   * - Error stored at the oos2 release, share of the reset step (%)
+     - at most 0.1 at ss_cold
+     - 0.024
+     - 0.012
+     - 0.048
+     - 0.018
+     - 0.026
+   * - Time at which the stored state reaches 0.1 % (us), printed
+     -
+     - 0.80
+     - 0.80
+     - 0.90
+     - 0.77
+     - 0.84
    * - lp - ln at the strobe against the cycle after an empty one, and
        against the 3 us cycle (e), printed
      -
-     - 0.97, 3.21
-     - 0.87, 2.47
-     - 0.65, 3.34
-     - 0.25, 1.70
-     - 0.63, 2.67
+     - 1.01, 0.85
+     - 0.88, 0.47
+     - 0.70, 0.21
+     - 0.28, -0.85
+     - 0.64, 0.30
    * - Function, wrong decisions of 3 cycles
      - 0
      - 0
@@ -265,11 +281,11 @@ wiring estimated as capacitors, and only the extracted figures are given here.
      - 0
    * - Test-mode threshold against direct injection (%)
      - at most 10
-     - 0.012
-     - 0.006
-     - 0.023
-     - 0.057
+     - 0.013
      - 0.011
+     - 0.050
+     - 0.070
+     - 0.024
    * - Pixel power (uW)
      - at most 10 at tt
      - 6.23
@@ -280,33 +296,56 @@ wiring estimated as capacitors, and only the extracted figures are given here.
    * - Model 50 % point against the transistors (e)
      - at most 15
      - 1.20
-     - 1.34
-     - 1.57
-     - 1.17
-     - 1.06
+     - 1.33
+     - 1.79
+     - 1.22
+     - 1.05
+
+The settle row's bench compares every node with two references within 0.1 %
+of the node's own voltage and reads the last grid point before the oos2
+release at which a node lies outside, so it cannot show what that release
+stores (doc/failures.rst section 2.22). The row settle_stored of
+signoff/garpix.toml therefore holds the error itself. The settle bench runs
+the same cycle with oos2 held closed to 5 us, fits the leakage ramp out of it,
+and gives the error of o2p - o2n at the real release against that settled
+state as a share of the step that the reset removes (78 to 104 mV after an
+empty cycle and 290 to 430 mV after a 100 ke hit), the worse of the two cases
+counting. The stored state reaches 0.1 % of its step by 0.90 us at every
+corner.
 
 The power row is held at tt only, where the two cycles of the power bench draw
 the same current. It was 5.32 uW on the first core (`make signoff` at commit
 de4854a); the bias reference of four tail units now takes 1 uA in place of
 0.25 uA, 0.9 uW more at 1.2 V. The project's own rows in
 signoff/garpix.toml give the settling budget at ss_cold and ss_hot_low: the
-stage-1 time constant 86.5 and 89.0 ns against 85 ns, the stage-2 time
-constant 89.3 and 89.7 ns against 57 ns, both missed and listed in
-signoff/pending (doc/failures.rst section 1.16), and the ibias line 71.8 and
-84.8 ns against 140 ns, met; vbp recovers in 112.9 and 128.1 ns, and one oos2
+stage-1 time constant 86.6 and 89.1 ns against 85 ns, the stage-2 time
+constant 93.2 and 93.3 ns against 57 ns, both missed and listed in
+signoff/pending (doc/failures.rst section 1.16), and the ibias line 72.5 and
+85.6 ns against 140 ns, met; vbp recovers in 113.5 and 128.8 ns, and one oos2
 switch is 46.0 and 24.1 kohm. The secant of the spread row agrees with an
-8-step bisection within 0.94 e on five samples at ff_hot_low.
+8-step bisection within 0.31 e on five samples at ff_hot_low.
 
-Of the stretch rows, the spread of 40 e is missed at ff_hot_low (43.9 e) and
-met at the other corners, and the noise of 50 e is missed at every corner,
-under the 63 e aimed for. `make crossings` at commit 19e5590 ran the shortest
-benches at five crossings of the ranges (doc/crossings.rst), with A12 of 56.1
-to 86.8, no wrong decision, a test-mode error of at most 0.065 % and the
-settle row met at each.
+Of the stretch rows, the spread of 40 e is missed at ff_hot_low (49.8 e) and
+ss_hot_low (43.8 e) and met at the other corners, and the noise of 50 e is
+missed at every corner, under the 63 e aimed for. The spread rose by about
+13 % at every corner against the run at commit 19e5590 (29.6 to 43.9 e). The
+charge dummies added four devices to the extracted netlist, and the devices
+after them then take other mismatch draws, so the same seeds give other
+samples. The latch offset in place, whose devices did not change, rose with
+them from 5.2 to 5.8 mV to 5.5 to 6.3 mV. With the four dummies appended at
+the end of the core's netlist, so that every other device keeps its draws,
+the 30 samples at tt give 29.6 e against 29.4 e without them (plain ngspice
+runs of the spread bench's decks of commit 7c8689f, not kept). `make crossings` at commit 0175da1 ran the shortest
+benches at five crossings of the ranges (doc/crossings.rst), with A12 of 55.0
+to 84.8,
+no wrong decision, a test-mode error of at most 0.072 % and the stored error
+at most 0.020 % of the reset step.
 
 Plots of the gain at the corners, the noise density and the settling after a
 100 ke hit are below. They are drawn by scripts/plot_datasheet.py (`make
-plots`), and each names its run in its footer.
+plots`), and each names its run in its footer. They were last drawn at commit
+19e5590, before the guard lines and charge dummies of section 7, and were not
+redrawn for this release.
 
 .. figure:: plot_gain_corners.png
 
@@ -366,7 +405,7 @@ latch-input difference 10 ns before each strobe, and takes its value at the
 threshold charge. The model compares its Q50 with the transistors'
 deterministic threshold at the same corner, from the same secant without
 mismatch, and prints the distance as model.agreement_e. The parameters and
-results of `make signoff` on 2026-12-22 at commit 19e5590, on the extracted
+results of `.ci/run` on a clean clone of commit 0175da1, on the extracted
 compact core, are given in the table below.
 
 .. list-table::
@@ -380,81 +419,85 @@ compact core, are given in the table below.
      - ff_hot_low
      - ss_hot_low
    * - A12 at the corner's own supply and temperature
-     - 70.9
-     - 70.4
-     - 67.7
-     - 53.4
-     - 55.8
+     - 69.3
+     - 68.8
+     - 65.9
+     - 52.1
+     - 54.5
    * - g (uV/e)
-     - 179.9
-     - 175.8
-     - 174.5
-     - 138.1
-     - 140.7
+     - 175.7
+     - 172.0
+     - 170.0
+     - 134.7
+     - 137.7
    * - Vres, Vos (mV)
-     - -2.45, -0.35
-     - -1.03, -0.37
-     - -5.49, -0.34
-     - -6.56, -0.42
-     - -0.82, -0.41
+     - -2.83, -0.35
+     - -1.39, -0.38
+     - -5.86, -0.32
+     - -6.74, -0.41
+     - -1.15, -0.42
    * - Q50, model (e)
-     - 511.7
-     - 503.7
-     - 529.5
-     - 544.5
-     - 502.9
+     - 514.1
+     - 505.9
+     - 532.6
+     - 546.9
+     - 505.3
    * - Threshold, transistors (e)
-     - 510.5
-     - 502.4
-     - 528.0
-     - 543.3
-     - 501.8
+     - 512.9
+     - 504.5
+     - 530.8
+     - 545.7
+     - 504.2
    * - Agreement (e), limit 15
      - 1.20
-     - 1.34
-     - 1.57
-     - 1.17
-     - 1.06
+     - 1.33
+     - 1.79
+     - 1.22
+     - 1.05
    * - Noise sigma at the corner (e)
-     - 52.2
-     - 50.7
-     - 55.8
-     - 59.7
-     - 60.7
+     - 51.9
+     - 50.5
+     - 55.7
+     - 59.5
+     - 60.4
    * - Latch offset in place, sigma (mV)
-     - 5.29
-     - 5.16
-     - 5.57
-     - 5.84
-     - 5.37
+     - 5.62
+     - 5.46
+     - 11.46
+     - 6.32
+     - 5.74
    * - Spread, model (e)
-     - 29.6
-     - 29.3
-     - 31.6
-     - 43.3
-     - 38.7
+     - 33.5
+     - 33.9
+     - 67.7
+     - 49.3
+     - 43.7
    * - Spread from Vos alone, from Vres alone (e)
-     - 29.4, 2.8
-     - 29.4, 3.3
-     - 31.9, 4.6
-     - 42.3, 5.0
-     - 38.2, 3.2
+     - 32.0, 3.8
+     - 31.8, 4.2
+     - 67.4, 6.5
+     - 46.9, 6.2
+     - 41.7, 4.2
    * - Spread, transistors (e)
-     - 29.7
-     - 29.5
-     - 32.4
-     - 43.8
-     - 38.8
+     - 33.6
+     - 34.0
+     - 77.0
+     - 49.9
+     - 43.9
 
 The model's noise at each corner is taken at that corner's own temperature, so
 it is below the noise row (at 70 C) at tt and ss_cold. The latch offset in
-place is 5.2 to 5.8 mV, and it sets the spread; the residue spreads by only 3
-to 5 e. The residue holds the residual injection and the input's leakage up to
-the strobe, and it puts the threshold at the 500 e setting 2 to 43 e above 500
-e, most at the ff corners at 70 C, where the leakage is largest (section 8).
-Note that Cq Vstep is 500 e by construction. The figures of the records below
-come from the first drawn core, at the commits they name, and were not rerun
-on the compact core.
+place is 5.5 to 6.3 mV, and it sets the spread; the residue spreads by only 4
+to 7 e. At ff_hot one of the 30 samples read a latch offset of -54.1 mV,
+because the latch regenerated before the common-mode crossing from which the
+secant times it (doc/failures.rst section 2.24), so the ff_hot column of the
+latch sigma and the spreads holds that wrong reading; without it the
+latch sigma there is 5.57 mV. The residue holds the residual injection and
+the input's leakage up to the strobe, and it puts the threshold at the 500 e
+setting 4 to 46 e above 500 e, most at the ff corners at 70 C, where the
+leakage is largest (section 8). Note that Cq Vstep is 500 e by construction.
+The figures of the records below come from the first drawn core, at the
+commits they name, and were not rerun on the compact core.
 
 The records too long for CI are make targets. ngspice's devices are silent in
 transient, so the S-curve on the transistors (`make scurve`) adds a seeded
@@ -659,12 +702,14 @@ same neighbours. Both amplifier pairs and the latch pair are cross-quads with
 dummies at the axis, each capacitor pair sits side by side between the stages
 it joins, clk and the eq switches lie on the axis, and the bias and phase
 lines come in along the outer edges. The switch phases keep a free track from
-the bias lines, and a grounded Metal4 line under the core parts the vbp bus
-from the oos1a bus, because an unequal coupling of a phase and its complement
-into vbp or vbn kicks both stages at every release (doc/failures.rst section
-1.17). The core measures 56.60 um by 82.59 um (4,675 um2, aspect 1.46). `make
-layout-check` at commit df2a047 reports no DRC error, an LVS match, and the
-extracted wiring below; the extraction holds capacitance only.
+the bias lines. Grounded lines run between the bias buses and the oos1 buses
+under the core, on both sides of the oos1 trunks and over the oos1a feed, so
+that oos1a and oos1b couple alike into the bias lines (0.113 fF each into vbp,
+0.134 and 0.133 fF into vbn), because an unequal coupling of a phase and its
+complement kicks both stages at every release (doc/failures.rst sections 1.17
+and 1.19). The core measures 56.60 um by 82.59 um (4,675 um2, aspect 1.46).
+`make layout-check` at commit 0175da1 reports no DRC error, an LVS match, and
+the extracted wiring below; the extraction holds capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -676,13 +721,13 @@ extracted wiring below; the extraction holds capacitance only.
      - 1.72, 1.71
      - matched within 0.1
    * - o1p, o1n
-     - 12.90, 12.92
+     - 12.95, 12.97
      - at most 15
    * - o2p, o2n
      - 13.28, 13.32
      - at most 15
    * - i2p, i2n
-     - 4.74, 4.73
+     - 5.61, 5.60
      - at most 3
    * - lp, ln
      - 4.90, 4.91
@@ -694,9 +739,10 @@ extracted wiring below; the extraction holds capacitance only.
      - 12.35, 12.26
      - matched within 0.1
 
-The storage nodes carry 4.7 to 4.9 fF against the 3 fF aimed for, of which
-about 2.7 fF is to ground and 0.8 to 1.0 fF to the capacitor's own bottom
-plate; this miss is listed in signoff/pending (doc/failures.rst section 1.18). Every p and n net matches its partner within 0.1 fF. Density
+The storage nodes carry 4.9 to 5.6 fF against the 3 fF aimed for, of which
+about 2.7 fF is to ground, 0.8 to 1.0 fF to the capacitor's own bottom plate
+and, on i2p and i2n, 0.87 fF to the charge dummies and their route. This miss
+is listed in signoff/pending (doc/failures.rst section 1.18). Every p and n net matches its partner within 0.1 fF. Density
 fill and antenna rules were not checked.
 
 .. figure:: garpix_core_layout.png
@@ -849,12 +895,10 @@ stages far out of their linear range.
 8.4 Recovery from a large hit
 -----------------------------
 
-After a 100 ke hit every node of the next cycle is within 0.1 % of both
-references by the oos2 release, and the latch inputs stay within it up to the
-strobe (section 4). lp - ln at the strobe differs from the cycle after an
-empty one by 0.25 to 0.97 e, so the threshold of the cycle after a full-scale
-hit moves by about 1 e, and from a cycle whose reset phases last 3 us by 1.70
-to 3.34 e, which is the part of the reset settling that the 1 us of reset
-phases leaves in every cycle (`make signoff` at commit 19e5590,
-doc/failures.rst section 1.9). These are small against the 56 to 61 e of
-noise.
+After a 100 ke hit the oos2 release of the next cycle stores 0.009 to 0.048 %
+of the 290 to 430 mV step that the reset removes at o2p - o2n, and the stored
+state reaches 0.1 % of it by 0.23 to 0.90 us (`.ci/run` at commit 0175da1,
+section 4). lp - ln at the strobe differs from the cycle after an empty one by
+0.28 to 1.01 e, so the threshold of the cycle after a full-scale hit moves by
+about 1 e, and from a cycle whose reset phases last 3 us by -0.85 to 0.85 e.
+These are small against the 56 to 60 e of noise.

@@ -11,23 +11,23 @@ garpix Design Review Findings
 
 The plan was worked through by reading, against the requirements, in concrete
 cases at the limits of headroom, range, stability, budgets and run time, with
-hand calculation and no simulation. Twelve faults were found before design
-work (R1 to R12), four more in the first cut (R13 to R16), five in a second
-reading of the plan (R17 to R21), three in the amendments (R22 to R24) and
-twelve in the reading of the first pass and the plan of the second (R25 to
-R36), each with the case that fails. Of the last twelve, the table holds
-those taken up in this release (R25, R29, R31, R32 and R36) are closed or
-partly closed; R26 to R28, R30 and R33 to R35 concern the model's
-independence, the drawn input, the latch size, the power bench and the
-threshold trim, which this release does not take up, and they stand open in
-the table with the keys of signoff/pending that list them. The table below gives each finding, the fix
-taken into the design, the bench or run that covers it and its status in this
-release. Unless a row says otherwise, figures come from `make signoff` (both
-configurations in signoff/), run by `.ci/run` on a clean clone on 2026-12-22
-at commit 25f4aee, with the compact core extracted from its layout. That run
-gives the same figures as `make signoff` at commit 19e5590, whose circuit it
-shares and which some rows name; the layout figures come from `make
-layout-check` at commit df2a047.
+hand calculation and no simulation. Twelve faults were found before design work
+(R1 to R12), four more in the first cut (R13 to R16), five in a second reading
+of the plan (R17 to R21), three in the amendments (R22 to R24) and twelve in
+the reading of the first pass and the plan of the second (R25 to R36), each
+with the case that fails. R37 came later, from the error that the oos2 release
+stores and the settle bench did not measure. Of R25 to R36, those taken up in
+this release (R25, R29, R31, R32 and R36) are closed or partly closed; R26 to
+R28, R30 and R33 to R35 concern the model's independence, the drawn input, the
+latch size, the power bench and the threshold trim, which this release does not
+take up, and they stand open in the table with the keys of signoff/pending that
+list them. The table below gives each finding, the fix taken into the design,
+the bench or run that covers it and its status in this release. Unless a row
+says otherwise, figures come from `make signoff` (both configurations in
+signoff/), run by `.ci/run` on a clean clone on 2026-12-23 at commit 0175da1,
+with the compact core extracted from its layout, and the layout figures from
+`make layout-check` at the same commit. Rows that name commit 19e5590 give the
+core before its guard lines and charge dummies.
 
 .. list-table::
    :header-rows: 1
@@ -50,10 +50,10 @@ layout-check` at commit df2a047.
        first planned.
      - noise bench (prints both poles and the noise bandwidth)
      - Closed. The stage-1 pole is set by the load gates and the drawn
-       wiring: the poles are 3.9 to 4.4 MHz (stage 1) and 4.4 to 4.9 MHz
-       (stage 2) with a noise bandwidth of 3.4 to 3.7 MHz on the compact
-       extracted core, near the 4 to 5 MHz planned, and the noise
-       estimate at 70 C is 55.9 to 60.7 e against 70 e.
+       wiring: the poles are 3.8 to 4.2 MHz (stage 1) and 4.4 to 4.9 MHz
+       (stage 2) on the compact extracted core, near the 4 to 5 MHz
+       planned, and the noise estimate at 70 C is 55.7 to 60.4 e against
+       70 e.
    * - R2
      - The bleeder leaves a 17 mV input range. A near-minimum pair puts
        11 to 16 % of pixels outside it during storage.
@@ -76,9 +76,9 @@ layout-check` at commit df2a047.
        counted as A1 a1 A2 a2.
      - gain bench (prints A1, a1, A2, a2), gain rows of both
        configurations
-     - Closed on the extracted core. div1 is 0.85 to 0.88 with Cc1 of
-       140 fF against the compact wiring, and A12 is 53.4 to 87.2 over
-       the 20 gain points, 53.4 in `signoff run
+     - Closed on the extracted core. div1 is 0.83 to 0.87 with Cc1 of
+       140 fF against the compact wiring and the charge dummies, and A12
+       is 52.1 to 85.0 over the 20 gain points, 52.1 in `signoff run
        signoff/garpix_core.toml` too.
    * - R4
      - The latch offset grows when its inputs hang on Cc2 (charge
@@ -91,9 +91,10 @@ layout-check` at commit df2a047.
      - Open again (R28). CL2 was removed on the compact core (R25),
        and the latch pair is 1/1 um.
        The latch offset in place, through Cc2 from a loaded stage 2, has
-       a sigma of 5.16 to 5.84 mV against the 5 mV the latch is sized
-       for, and the model's spread from it is 29.3 to 43.3 e against the
-       spread row's 29.6 to 43.9 e.
+       a sigma of 5.46 to 6.32 mV against the 5 mV the latch is sized
+       for (one failed reading aside at ff_hot, doc/failures.rst section
+       2.24), and the model's spread from it is 33.5 to 49.3 e against
+       the spread row's 33.6 to 49.8 e.
    * - R5
      - The latch load at the strobe lowers the Cc2 division.
      - major
@@ -107,11 +108,11 @@ layout-check` at commit df2a047.
      - major
      - Every bench measures it in its own run and sets vstep from it.
      - cin_prelude in every bench, charge_gain bench
-     - Closed. Every bench prints cin_ff, 58.7 to 60.0 fF on the compact
+     - Closed. Every bench prints cin_ff, 58.8 to 59.7 fF on the compact
        extracted core, and sets vstep from it. The prelude takes the
        input's own drift out of its probe and refuses a probe that moves
        the input by less than 1 uV (doc/failures.rst sections 2.17 and
-       2.21). The model row reads 1.06 to 1.57 e, but it is not
+       2.21). The model row reads 1.05 to 1.79 e, but it is not
        independent of the transistors' run yet (R26).
    * - R7
      - The sequencer had no path to vthr and vtest.
@@ -127,16 +128,16 @@ layout-check` at commit df2a047.
      - blocking at a crossing
      - Levels near 0.45 V, tails for 0.12 V, pair VDS of at least 6 UT.
      - gain row at 1.08 V and 70 C of every corner, `make crossings`
-     - Closed for the gain. A12 is at least 53.4 at 1.08 V and 70 C at
-       every corner, and `make crossings` at commit 19e5590 gave 56.1 to
-       86.8 at the crossings.
+     - Closed for the gain. A12 is at least 52.1 at 1.08 V and 70 C at
+       every corner, and `make crossings` at commit 0175da1 gave 55.0 to
+       84.8 at the crossings.
    * - R9
      - Converting test charge with the design Ct reads up to 10 % off.
      - major
      - ct_monitor, converted with its value at the corner.
      - testmode bench (prints the error with the design Ct beside it)
-     - Open in part (R27). The error with the monitor's Ct is 0.006 to
-       0.057 %, but the monitor and the pixel hold the same schematic
+     - Open in part (R27). The error with the monitor's Ct is 0.011 to
+       0.070 %, but the monitor and the pixel hold the same schematic
        cap_cmim, so the row cannot fail until the input is drawn and
        sampled with mismatch.
    * - R10
@@ -147,7 +148,9 @@ layout-check` at commit df2a047.
      - settle bench
      - Closed. The figure can fail, and did on the first core after three
        recorded attempts. On the compact core it is 0.998 us at the five
-       corners (R25, doc/failures.rst section 1.9). No planted fault is
+       corners, a band that cannot see what the oos2 release stores, so
+       the settle_stored row holds that (R25, R37, doc/failures.rst
+       sections 1.9 and 1.19). No planted fault is
        aimed at it yet. The bench's stand-ins with a slow stage 2 and a
        slow stage 1 (tests/test_bench_timing.py) must fail the bench, and
        they do.
@@ -158,7 +161,7 @@ layout-check` at commit df2a047.
      - spread bench, spread_check row, CI time in doc/runtimes.rst
      - Closed. The spread bench takes four full-cycle transients a
        sample (doc/failures.rst section 2.16), and the spread_check row
-       agrees within 0.94 e. The CI time is in doc/runtimes.rst.
+       agrees within 0.31 e. The CI time is in doc/runtimes.rst.
    * - R12
      - A DC current on the input integrates for 8.8 us.
      - major
@@ -195,7 +198,7 @@ layout-check` at commit df2a047.
      - An eq phase from tick 0 to tick 1.
      - settle bench
      - Closed for the recovery. A hit's memory on the latch inputs at
-       the strobe is 0.25 to 0.97 e at the five corners on the compact
+       the strobe is 0.28 to 1.01 e at the five corners on the compact
        extracted core.
    * - R15
      - The input leakage ramp read as settling at ff_hot.
@@ -212,7 +215,7 @@ layout-check` at commit df2a047.
        pair finger gated at vreset.
      - gain row at its 20 points
      - Closed. The bias has no loop, so it has no start-up or stability
-       bench. A12 is 53.4 to 87.2 at the 20 points, against 18 to 133 in
+       bench. A12 is 52.1 to 85.0 at the 20 points, against 18 to 133 in
        the first cut.
    * - R17
      - A secant on the latch-input differential cannot see the latch's
@@ -222,7 +225,7 @@ layout-check` at commit df2a047.
        compares it with an 8-step search of counted decisions.
      - spread_check row (5 samples at ff_hot_low, at most 2 e)
      - Closed. The largest difference over five samples at ff_hot_low is
-       0.94 e against 2 e.
+       0.31 e against 2 e.
    * - R18
      - The charge per volt of threshold leaves out the Miller charge, so
        the noise estimate read 12 to 15 % low.
@@ -243,7 +246,7 @@ layout-check` at commit df2a047.
      - Closed. The note of `signoff run signoff/garpix.toml` names only
        garpix_steps, garpix_bias, garpix_drivers, garpix_input and
        ct_monitor as simulated from their netlists. The spread row on
-       the extracted core is 29.6 to 43.9 e against 80 e.
+       the extracted core is 33.6 to 49.8 e against 80 e.
    * - R20
      - A sum of phase times can pass while the sequencer gives oos2 only
        0.4 us.
@@ -284,7 +287,7 @@ layout-check` at commit df2a047.
        levels moved or the pair lengthened if needed.
      - gain row at ss_hot_low, `make headroom`
      - Open for the headroom target. The gain row holds at ss_hot_low
-       (55.8 at 1.08 V and 70 C). At the two low-supply hot corners mean
+       (54.5 at 1.08 V and 70 C). At the two low-supply hot corners mean
        less three sigma of the pair VDS is 0.149 to 0.150 V in stage 1
        and 0.152 to 0.161 V in stage 2 on the compact extracted core
        (`make headroom` at commit 19e5590) against 0.177 V.
@@ -308,11 +311,12 @@ layout-check` at commit df2a047.
      - settle row (prints settle_memory_e and settle_residue_e),
        settle_tau rows, `make crossings`
      - Closed for the settle row: 0.998 us at the five corners, lp - ln
-       within 0.25 to 0.97 e of the cycle after an empty one and 1.70 to
-       3.34 e of the 3 us cycle, and met at the five crossings at commit
-       19e5590. The time-constant aims of 57 and 85 ns are missed (89.7
-       and 89.0 ns at worst) and listed (doc/failures.rst sections 1.9
-       and 1.16).
+       within 0.28 to 1.01 e of the cycle after an empty one and -0.85 to
+       0.85 e of the 3 us cycle, the stored error 0.009 to 0.048 % of the
+       reset step (R37), met at the five crossings (`make crossings` at
+       commit 0175da1) and in the CI run of commit 0175da1. The
+       time-constant aims of 57 and 85 ns are missed (93.3 and 89.1 ns at
+       worst) and listed (doc/failures.rst sections 1.9 and 1.16).
    * - R26
      - The model's latch offset comes from the same secant run as the
        transistors' threshold, so a latch-input gain per electron 2.5
@@ -322,7 +326,7 @@ layout-check` at commit df2a047.
        samples at every corner.
      - model row (model_agreement); signoff/pending keys
        model_independence and model_fault
-     - Open. The row reads 1.06 to 1.57 e at commit 19e5590 and is not
+     - Open. The row reads 1.05 to 1.79 e and is not
        independent yet, and the storage_cap_half fault is shown on the
        gain row only.
    * - R27
@@ -335,7 +339,7 @@ layout-check` at commit df2a047.
      - testmode row; signoff/garpix_input.toml and the pending rows
        garpix_input:spec:testmode and garpix_input
      - Open. The input block is not drawn, its row stands pending, and the
-       pixel's row still reads 0.006 to 0.057 % at commit 19e5590.
+       pixel's row still reads 0.011 to 0.070 %.
    * - R28
      - The 1 um2 latch pair gives 5.5 mV alone and 5.9 to 6.1 mV in place,
        against a latch sized for 5 mV or less.
@@ -343,8 +347,8 @@ layout-check` at commit df2a047.
      - Resize the pair with the compact core's storage capacitance.
      - model bench (latch offset in place, 30 samples); signoff/pending
        key latch_offset
-     - Open. 5.16 to 5.84 mV in place at commit 19e5590; the pair is not
-       resized.
+     - Open. 5.46 to 6.32 mV in place, one failed reading aside; the
+       pair is not resized.
    * - R29
      - At ss_cold the 0.3 um oos2 gates sat in weak inversion near 221
        kohm, and their resistance followed each sample's VT.
@@ -361,7 +365,7 @@ layout-check` at commit df2a047.
      - A defined start state for the SR latch, power averaged over a
        settled cycle.
      - power bench; signoff/pending key sr_latch_start
-     - Open. The power row is held at tt (6.23 uW at commit 19e5590);
+     - Open. The power row is held at tt (6.23 uW);
        neither fix is built.
    * - R31
      - Doubling stage 2's current through the same load leaves its pair
@@ -372,8 +376,8 @@ layout-check` at commit df2a047.
      - gain row at its 20 points, with the pair VDS printed
      - Closed. The stage currents stay at 2 uA: the trial with all four
        scaled 1.25 times reached neither time-constant aim
-       (doc/failures.rst section 1.16). At ff, 70 C, 1.08 V A12 is 53.39
-       with pair VDS of 0.225 and 0.240 V in stage 1 and 0.256 and 0.257 V
+       (doc/failures.rst section 1.16). At ff, 70 C, 1.08 V A12 is 52.09
+       with pair VDS of 0.225 and 0.240 V in stage 1 and 0.254 and 0.255 V
        in stage 2.
    * - R32
      - The ibias line holds about 1.5 pF of tail gates and 0.25 uA sets
@@ -384,8 +388,8 @@ layout-check` at commit df2a047.
        1 uA.
      - settle_tau bench (ibias_recovery_tau row at ss_cold and
        ss_hot_low)
-     - Closed. 71.8 ns at ss_cold and 84.8 ns at ss_hot_low against
-       140 ns; vbp, reported beside it, recovers in 112.9 and 128.1 ns.
+     - Closed. 72.5 ns at ss_cold and 85.6 ns at ss_hot_low against
+       140 ns; vbp, reported beside it, recovers in 113.5 and 128.8 ns.
    * - R33
      - NMOS trim switches on the StrongARM's integration nodes conduct
        only after the integration.
@@ -418,8 +422,15 @@ layout-check` at commit df2a047.
      - Closed for the area and the stage outputs, open for the storage
        nodes. 56.60 by 82.59 um (4,675 um2, aspect 1.46), 12.9 to 13.3 fF
        on each stage output against 15 fF, every p and n net within 0.1
-       fF of its partner, and 4.7 to 4.9 fF on each storage node against
+       fF of its partner, and 4.9 to 5.6 fF on each storage node against
        the 3 fF aimed for, which is listed.
+   * - R37
+     - The settle band was 0.1 % of each node's voltage, so 0.38 % of the
+       reset step stored at oos2 read as settled.
+     - blocking
+     - Balanced oos1 coupling to the bias lines, charge dummies.
+     - settle_stored row
+     - Closed, 0.012 % at ss_cold (CI run of 0175da1).
 
 2 Items checked and found sound
 ===============================

@@ -13,8 +13,8 @@ on its own, at the corner named, made on 2026-12-21 while the block was
 designed. Their decks were scratch files and are not kept. Unless an entry
 names its own run, the figures of section 2 come from the project's benches,
 run on 2026-12-21 by `signoff run signoff/garpix.toml` at commit 2bc54f0, or
-by `make spread-check` for section 2.6. Sections 1.9 to 1.18 name the run of
-each figure.
+by `make spread-check` for section 2.6. Sections 1.9 to 1.19 and 2.22 to
+2.23 name the run of each figure.
 
 1 Circuits
 ==========
@@ -173,6 +173,10 @@ settle --corner CORNER` at the corner named, are listed below.
    corners, 0.998 us each, with settle_memory_e 0.25 e (ff_hot_low) to 0.97
    e (tt) and settle_residue_e 1.70 e (ff_hot_low) to 3.34 e (ff_hot).
 
+The band that gave those 0.998 us could not see what the oos2 release
+stored (section 2.22). On the same core the release stored 0.38 % of the
+reset step at ss_cold, which sections 1.19 and 2.22 record and mend.
+
 1.10 Pair headroom at 1.08 V and 70 C
 -------------------------------------
 
@@ -326,11 +330,12 @@ settle_tau, noise and gain at ss_cold and ff_hot_low):
    together: tau1 76 ns and tau2 83 ns for 1.2 uW more, with
    settle_residue_e 1.03 e.
 
-None reaches 57 ns for stage 2 without giving up noise or gain, and the settle
-row is met at all five corners without them (section 1.9), because 400 ns
-between the oos1 and oos2 releases is 4.5 of these time constants once
-nothing kicks the stages at the oos1 release. Both time-constant rows stay
-pending with these figures.
+None reaches 57 ns for stage 2 without giving up noise or gain. The settle
+row's band was met at all five corners without them (section 1.9), but the
+error that the oos2 release stored was not, because the oos1 release kicked
+the bias lines and the floating input (section 1.19). Once that release is
+quiet, 400 ns between the oos1 and oos2 releases is 4.5 of these time
+constants and enough, and both time-constant rows stay pending.
 
 1.17 Switch phases coupled to the bias lines of the compact core
 ----------------------------------------------------------------
@@ -383,7 +388,74 @@ Of the 4.7 fF on i2p, 2.65 fF is to ground, 0.82 fF to o1p, which is the
 capacitor's own bottom plate and lies in parallel with Cc1, 0.35 fF to i2n and
 0.28 fF to vcm; lp has 2.67 fF to ground and 0.96 fF to o2p. The extracted
 divisions stay at 0.86 (a1 0.859 and a2 0.860 at ff, 70 C, 1.08 V), and the
-gain row is met, so the miss is listed in signoff/pending and not mended.
+gain row is met, so the miss is listed in signoff/pending and not mended. The
+charge dummies of section 1.19 take 0.87 fF more (5.60 and 5.61 fF on i2n and
+i2p, `make layout-check` at commit bf8966b).
+
+1.19 Error stored at the oos2 release
+-------------------------------------
+
+The settle row's band (section 2.22) read 0.998 us at every corner while the
+oos2 release still stored an error that had not settled. The settle bench now
+also runs the cycle with oos2 held closed to 5 us and gives the error that
+the real release stores at o2p - o2n as a share of the reset step, and the
+time at which the stored state reaches 0.1 % (`signoff sim
+signoff/garpix.toml settle --corner CORNER` at the commit named).
+
+On the compact core of commit 42c6496 the release stored 0.38 % of the
+100 mV step after an empty cycle and 0.10 % of the 425 mV step after a 100 ke
+hit at ss_cold, and the stored state reached 0.1 % at 1.25 us. lp - ln at the
+strobe lay 2.1 e (after the empty cycle) and 2.4 e (after the hit) from the
+held cycle. The oos1 release kicked vbp up by 0.25 mV and ibias down by
+0.11 mV, because the extraction coupled oos1a 0.20 fF to vbp and 0.35 fF to
+vbn against 0.26 and 0.18 fF for oos1b. While vbp recovered (113.5 ns in the
+settle_tau bench) the bleeder current moved the stage-1 output common mode,
+and the input pair's Cgd carried it onto the floating input but not onto
+vthr, whose line holds it. in - vthr moved by up to 16 uV, and o2p - o2n was
+still 0.38 mV from its settled state at the release. In plain ngspice runs of
+the bench's own deck at ss_cold (not kept), a 1 uF capacitor on both vbp and
+ibias, or the four couplings set to their means, took the share to 0.033 % at
+most, which placed the cause on the bias lines. Two changes mend it.
+
+1. Grounded Metal3 lines on both sides of the oos1 trunks, the outer one
+   going on between the vbn and vbp buses, and a grounded Metal2 line over
+   the oos1a feed where it passes the stage-2 tail (commit 7c8689f). oos1a
+   and oos1b now couple 0.113 fF each to vbp and 0.134 and 0.133 fF to vbn.
+   The share fell to 0.073 % at ss_cold and 0.084 % at tt, and to 0.125 % at
+   ff_hot, where the stored state reached 0.1 % only at 1.03 us. What moved
+   the input now was the switches' own charge. At vcm the NMOS channel holds
+   most of it, its share on the storage nodes moved them in common mode, Cc1
+   passed that to the stage-1 outputs (1.8 mV of common mode at tt), and
+   in - vthr dipped by 40 uV at the release.
+2. Charge dummies on every stage-2 input, an NMOS on oos1b and a PMOS on
+   oos1a of 0.35/0.13 um each, beside the well tap of the switches (commit
+   bf8966b). In plain ngspice runs of the deck with the dummies added to the
+   extracted netlist of commit 7c8689f (not kept), half-width dummies
+   overshot to -0.034 % at tt and -0.036 % at ss_cold, because the stiffer
+   vcm side takes more than half of the channel charge. The drawn 0.35 um
+   dummies gave -0.001 to -0.048 % at the five corners and at ss, 1.32 V,
+   0 C, with the stored state at 0.1 % by 0.90 us at the latest, and 0.006 to
+   0.050 % on three mismatch samples at ss_cold.
+
+On the core with both changes (`.ci/run` on a clean clone of commit 0175da1)
+the release stores 0.012 % of the step at ss_cold and 0.018 to 0.048 % at the
+other four corners, and the stored state reaches 0.1 % by 0.80 us at ss_cold
+and by 0.90 us at worst. lp - ln at the strobe lies 0.31 e (after the hit) and
+-0.06 e (after the empty cycle) from the held cycle at ss_cold. At ff_hot and
+ff_hot_low the same reading is -0.3 to -1.8 e while o2p - o2n at the release
+lies within 0.05 % of its settled state, because the held cycle takes its
+threshold step from an operating point 4 us further along the leakage ramp.
+settle_residue_e, lp - ln at the strobe against the 3 us cycle, fell from
+1.70 to 3.34 e to -0.85 to 0.85 e.
+
+The dummies add 0.87 fF of wiring to each stage-2 input (section 1.18) and
+gate and junction capacitance beside it, which lowers A12 at ff, 70 C,
+1.08 V from 53.39 to 52.09 in the same run. The spread row rose from 29.6 to
+43.9 e to 33.6 to 49.8 e, because the four devices shift the mismatch draws
+of the devices after them in the extracted netlist. Appended at the end of
+the netlist of commit 7c8689f instead, they move the spread of the same 30
+samples at tt from 29.4 to 29.6 e (plain ngspice runs of the spread bench's
+decks, not kept).
 
 2 Benches
 =========
@@ -604,3 +676,45 @@ reading, prints an error and leaves every figure after it unprinted (commit
 so its miss could be read as common mode only (section 1.9); it now prints
 settle_memory_e and settle_residue_e, lp - ln at the strobe against each
 reference in electrons, through the probe's latch-input change per electron.
+
+2.22 Settle band against the node voltage
+-----------------------------------------
+
+The settle row's bench judges each node against a band of 0.1 % of its own
+voltage to ground, 0.45 to 0.6 mV on the stage outputs, not of the step that
+the node settles, and its figure is the last grid point before the oos2
+release at which a node lies outside that band. A stage output that is still
+moving at the release therefore reads 0.998 us whatever is left of its step,
+and 0.38 mV stored at o2p - o2n, 0.38 % of the reset step, read as met at
+every corner (`make signoff` at commit 19e5590). The locked row keeps its
+criterion. The stored error is printed beside it and held by the row
+settle_stored (section 1.19).
+
+2.23 Stopped transients hidden by linearize
+-------------------------------------------
+
+The settle bench checked for a transient that stopped early by counting the
+points of its linearized plot. linearize fills the grid up to the asked end
+with zeros, so the check could never fire, and a stand-in whose held cycles
+stop at 13.8 us (tests/cases/settle_stored_stopped.sp) printed a stored share
+of 45.5 % from the zeros. The bench now reads the last time of each raw run
+(commit 42c6496).
+
+2.24 Latch imbalance read before the common mode falls (open)
+--------------------------------------------------------------
+
+In the CI run of commit 0175da1, mismatch sample 26 of the model bench at
+ff_hot read a latch offset in place of -54.1 mV, which put the model's latch
+sigma there at 11.46 mV (5.57 mV without that sample) and its spread at
+67.7 e, against 36.2 e for the spread row. In all four cycles of that
+sample's secant the latch imbalance reached 0.1 V before the common mode of dn
+and dp fell to 55 % of vdd. The regeneration delay that
+bench/threshold_secant.spice reads from those two crossings was then
+negative, every cycle read an imbalance near 10 V of the same sign, and the
+secant returned 158 e without an error. The same sample in the spread bench
+read one such cycle (9.9 V) among four and gave 462 e. The four charge
+dummies of section 1.19 added four devices to the netlist, so the same seeds
+now draw other mismatch samples, and no sample of the earlier runs had shown
+this. A negative delay is not guarded against. Not mended here, and listed in
+signoff/pending (secant_delay). The model row is judged on the nominal pixel
+(1.79 e at ff_hot) and does not see it.

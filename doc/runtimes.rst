@@ -82,6 +82,11 @@ through the extracted core for 40 us.
      - 11.3 s
      - 11 s
 
+The settle bench has since gained two transients of 23.8 us, the cycles with
+oos2 held closed to 5 us. `signoff sim signoff/garpix.toml settle --corner
+ss_cold` on the core of commit c32cc21 took 121 s of wall time with them and
+77 s without them, on 2026-12-22, while other runs shared the machine.
+
 The runs add up to about 7,600 s. The spec check of signoff/garpix.toml took
 645 s of wall time on 8 cores, its planted fault 52 s, and the whole of
 `make signoff` (both configurations with their DRC, LVS and faults) 12 min 35 s
@@ -130,14 +135,15 @@ a limit of 2 e, where the largest difference was 0.94 e at commit 21d92e4.
 4 Continuous integration
 ========================
 
-`.ci/run` on a clean clone of commit 25f4aee, with an empty HOME, took 1201 s
-(20.0 minutes) on this 8-core machine on 2026-12-22, with no other run on the
-machine. The tests of the project's own code took 16 s, the spec check of
-signoff/garpix.toml 999 s and its three planted faults 130 s, and
+`.ci/run` on a clean clone of commit 0175da1, with an empty HOME, took 1219 s
+(20.3 minutes) on this 8-core machine on 2026-12-23, with no other run on the
+machine. The tests of the project's own code took 28 s, the spec check of
+signoff/garpix.toml 965 s and its three planted faults 174 s, and
 signoff/garpix_core.toml with its DRC, LVS, extracted gain row and fault about
-60 s. An earlier run on a clean clone of commit 54708b3 took 1191 s. The run is within the 30 minutes aimed for on this machine. The CI run
-of commit d60402e before it took 2823 s on its own machine and failed; the
-settle_tau bench and the compact core are in both.
+55 s. The run before it, on a clean clone of commit 25f4aee, took 1201 s, and
+one of commit 54708b3 took 1191 s. The run is within the 30 minutes aimed for
+on this machine. The CI run of commit d60402e took 2823 s on its own machine
+and failed; the settle_tau bench and the compact core are in both.
 
 The previous record, `.ci/run` at commit 03f4592 with the first core, took
 1731 s on this machine.

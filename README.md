@@ -15,7 +15,9 @@ carry 3/4 of each branch current. The bleeders take their bias from a replica
 of one tail unit whose drain is held at the stage-1 tail level, so they track
 the real tail current at every corner. Clamp diodes between the outputs of
 each stage keep a large hit from driving an output to the rail, and an eq
-switch shorts the outputs for the first tick of every cycle. A Python model of
+switch shorts the outputs for the first tick of every cycle. Dummies beside the
+stage-1 storage switches take back their channel charge, so the oos1 release
+leaves the floating input still. A Python model of
 gain, threshold, noise and spread takes its parameters from block benches at
 each corner and predicts the S-curve. The datasheet is doc/datasheet.rst.
 
@@ -53,47 +55,53 @@ answers late costs cycles and never a count at the wrong level.
 ## 2 Results
 
 The table below gives every row of the specification at the five corners, as
-made by `make signoff` on 2026-12-22 at commit 19e5590. The core (both stages,
-Cc1, Cc2, their switches and the latch) is simulated from its drawn and
-extracted layout (capacitance only), and the bias, drivers, input and
-selectors from their schematics with junction areas and estimated wire loads.
-Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot
-(ff, 1.32 V, 70 C, passives bcs), ff_hot_low (ff, 1.08 V, 70 C, passives bcs)
-and ss_hot_low (ss, 1.08 V, 70 C, passives wcs). The gain row is the worst of
-the four supply and temperature extremes of each corner's process, and the
-noise row is at 70 C.
+made by `.ci/run` on a clean clone of commit 0175da1 on 2026-12-23. The core
+(both stages, Cc1, Cc2, their switches and the latch) is simulated from its
+drawn and extracted layout (capacitance only), and the bias, drivers, input
+and selectors from their schematics with junction areas and estimated wire
+loads. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs),
+ff_hot (ff, 1.32 V, 70 C, passives bcs), ff_hot_low (ff, 1.08 V, 70 C,
+passives bcs) and ss_hot_low (ss, 1.08 V, 70 C, passives wcs). The gain row is
+the worst of the four supply and temperature extremes of each corner's
+process, and the noise row is at 70 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | ss_hot_low | Status |
 |---|---|---|---|---|---|---|---|
-| Threshold spread at 500 e before trim, sigma of 30 mismatch samples | at most 80 e | 29.7 e | 29.6 e | 32.1 e | 43.9 e | 39.0 e | met |
-| Input-referred noise at 70 C, estimate from .noise and kTC | at most 70 e | 58.3 e | 60.7 e | 55.9 e | 59.8 e | 60.7 e | met |
-| Pre-amplifier gain A12 at the decision, worst of 4 points | at least 50 | 54.8 | 55.8 | 53.4 | 53.4 | 55.8 | met |
-| Reset and offset sampling settled to 0.1 % | at most 1 us | 0.998 us | 0.998 us | 0.998 us | 0.998 us | 0.998 us | met |
+| Threshold spread at 500 e before trim, sigma of 30 mismatch samples | at most 80 e | 33.6 e | 33.8 e | 36.2 e | 49.8 e | 43.8 e | met |
+| Input-referred noise at 70 C, estimate from .noise and kTC | at most 70 e | 58.0 e | 60.4 e | 55.7 e | 59.5 e | 60.4 e | met |
+| Pre-amplifier gain A12 at the decision, worst of 4 points | at least 50 | 53.5 | 54.5 | 52.1 | 52.1 | 54.5 | met |
+| Reset and offset sampling settled to 0.1 %, band of each node | at most 1 us | 0.998 us | 0.998 us | 0.998 us | 0.998 us | 0.746 us | met |
+| Error stored at the oos2 release, share of the reset step (project row) | at most 0.1 % at ss_cold | 0.024 % | 0.012 % | 0.048 % | 0.018 % | 0.026 % | met |
+| Time at which the stored state reaches 0.1 %, printed | | 0.80 us | 0.80 us | 0.90 us | 0.77 us | 0.84 us | |
 | Whole pixel with the sequencer, wrong decisions of 3 cycles | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Test-mode threshold against direct injection | at most 10 % | 0.012 % | 0.006 % | 0.023 % | 0.057 % | 0.011 % | met |
+| Test-mode threshold against direct injection | at most 10 % | 0.013 % | 0.011 % | 0.050 % | 0.070 % | 0.024 % | met |
 | Pixel power | at most 10 uW | 6.23 uW | | | | | met |
-| Model 50 % point against the transistors' threshold | at most 15 e | 1.20 e | 1.34 e | 1.57 e | 1.17 e | 1.06 e | met |
-| Secant threshold against an 8-step bisection, 5 samples (project row) | at most 2 e | | | | 0.94 e | | met |
-| Stage-1 time constant in the reset configuration (project row) | at most 85 ns | | 86.5 ns | | | 89.0 ns | missed, pending |
-| Stage-2 time constant in the reset configuration (project row) | at most 57 ns | | 89.3 ns | | | 89.7 ns | missed, pending |
-| Recovery of the ibias line after a 100 ke hit (project row) | at most 140 ns | | 71.8 ns | | | 84.8 ns | met |
+| Model 50 % point against the transistors' threshold | at most 15 e | 1.20 e | 1.33 e | 1.79 e | 1.22 e | 1.05 e | met |
+| Secant threshold against an 8-step bisection, 5 samples (project row) | at most 2 e | | | | 0.31 e | | met |
+| Stage-1 time constant in the reset configuration (project row) | at most 85 ns | | 86.6 ns | | | 89.1 ns | missed, pending |
+| Stage-2 time constant in the reset configuration (project row) | at most 57 ns | | 93.2 ns | | | 93.3 ns | missed, pending |
+| Recovery of the ibias line after a 100 ke hit (project row) | at most 140 ns | | 72.5 ns | | | 85.6 ns | met |
 | Sequencer testbench, failed checks | 0 | 0 | | | | | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | | met |
 | Sequencer in the stock flow, routing violations | 0 | 0 | | | | | met |
 | Sequencer setup slack at 5 % derate, slow and fast | at least 0 ns | 76.48 ns, 78.53 ns | | | | | met |
 | Sequencer hold slack at 5 % derate, slow and fast | at least 0 ns | 0.446 ns, 0.187 ns | | | | | met |
 
-Of the stretch rows, the spread of 40 e is missed at ff_hot_low (43.9 e) and
+The settle row's bench judges each node against 0.1 % of its own voltage and
+cannot see what the oos2 release stores, so the project row beside it holds
+the stored error itself, against the step that the reset removes at o2p -
+o2n, after an empty cycle and after a 100 ke hit. Of the stretch rows, the
+spread of 40 e is missed at ff_hot_low (49.8 e) and ss_hot_low (43.8 e) and
 met at the other corners, and the noise of 50 e is missed at every corner. The
 drawn core is 56.60 um by 82.59 um (4,675 um2), DRC clean and LVS matched in
-`signoff run signoff/garpix_core.toml`, whose extracted gain row gives 53.4
+`signoff run signoff/garpix_core.toml`, whose extracted gain row gives 52.1
 at worst. The input block garpix_input has a configuration of its own,
 signoff/garpix_input.toml, whose test-mode row waits for the block's layout.
 
 Rows that are not met, and parts that are not built, are listed with their
 reasons in signoff/pending, which CI prints. The two time-constant rows are
 missed after three recorded attempts (doc/failures.rst, section 1.16), and the
-settle row they were set for is met.
+stored-error row they were set for is met without them.
 
 ## 3 Sign-off
 
