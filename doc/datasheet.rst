@@ -115,7 +115,9 @@ impedances of 200 ohm to 1 kohm in every testbench.
    * - vtest_lo, vtest_hi
      - analog in (selector)
      - 0.2 V, 0.2 V + dv
-     - test levels, Q = dv x Ct
+     - test levels, Q = dv x Ct, with Ct the unit value measured on
+       ct_monitor at wafer test. The typical 2.17 fF reads up to 10 % off
+       at the capacitor corners.
    * - rst, eq, oos1, oos2, strobe, thr, inj
      - digital in
      - 0 or vdd
@@ -752,6 +754,9 @@ fill and antenna rules were not checked.
 
 8 Limits of Use
 ===============
+
+The input has no clamp. Charges above the 100 ke full-scale hit of section 8.4
+are outside the characterised range.
 
 8.1 Input leakage
 -----------------

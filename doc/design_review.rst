@@ -431,6 +431,14 @@ core before its guard lines and charge dummies.
      - Balanced oos1 coupling to the bias lines, charge dummies.
      - settle_stored row
      - Closed, 0.012 % at ss_cold (CI run of 0175da1).
+   * - R38
+     - The datasheet named no Ct for the test charge and no largest input
+       charge.
+     - minor
+     - Ct from ct_monitor at wafer test; charges above 100 ke outside the
+       characterised range.
+     - datasheet sections 2 and 8
+     - Closed.
 
 2 Items checked and found sound
 ===============================
