@@ -43,11 +43,12 @@ Xs1np   i2n  oos1b vcm  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p p
 * storage nodes moves them in common mode at the oos1 release, Cc1 passes
 * that to the stage-1 outputs, and the input pair's Cgd carries it onto the
 * floating input but not onto vthr. Dummies on the complementary phases take
-* the charge back. They are 0.35 of the switch width, not half, because the
-* stiffer vcm side takes the larger share.
+* the charge back. They are 0.35 of the switch width, not half: half-width
+* dummies overshot at every corner tried, so the storage nodes receive less
+* than half of the channel charge at the release.
 
 Xd1pn   i2p  oos1b i2p  vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u  $ takes back the share of the Xs1pn channel that reaches i2p
-Xd1pp   i2p  oos1a i2p  vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u  $ equal to Xd1pn, so their overlap feedthrough cancels
+Xd1pp   i2p  oos1a i2p  vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u  $ equal to Xd1pn; its gate falls as that of Xd1pn rises, so their overlap feedthrough opposes
 Xd1nn   i2n  oos1b i2n  vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u  $ matches Xd1pn
 Xd1np   i2n  oos1a i2n  vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u  $ matches Xd1pp
 

@@ -431,8 +431,8 @@ most, which placed the cause on the bias lines. Two changes mend it.
    oos1a of 0.35/0.13 um each, beside the well tap of the switches (commit
    bf8966b). In plain ngspice runs of the deck with the dummies added to the
    extracted netlist of commit 7c8689f (not kept), half-width dummies
-   overshot to -0.034 % at tt and -0.036 % at ss_cold, because the stiffer
-   vcm side takes more than half of the channel charge. The drawn 0.35 um
+   overshot to -0.034 % at tt and -0.036 % at ss_cold, so the storage
+   nodes receive less than half of the channel charge. The drawn 0.35 um
    dummies gave -0.001 to -0.048 % at the five corners and at ss, 1.32 V,
    0 C, with the stored state at 0.1 % by 0.90 us at the latest, and 0.006 to
    0.050 % on three mismatch samples at ss_cold.
